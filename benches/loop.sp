@@ -1,0 +1,323 @@
+loop: phase margins of the ota in phi1, phi2 and its common-mode loop, and of the ve loop
+
+* ota loops
+
+* summing nodes, cf, ct and their switches as in sc_core, and the adc load
+.subckt ota_network vdd vss sump sumn outp outn vb1 vb2 ve vcm p1 p1b p2 p2b
+
+* auto-zero shorts, the vcm switch of benches/switch.sp
+XMaz_pn sump p1 outp vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMaz_pp sump p1b outp vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMaz_nn sumn p1 outn vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMaz_np sumn p1b outn vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+
+* cf and ct, one kit mim of each array's area, top plates on the summing nodes
+* The bottom-plate and summing-node capacitors are estimates until sc_core is extracted.
+XCfp sump cfp sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+XCtp sump ctp sky130_fd_pr__cap_mim_m3_1 w=72.2 l=72.2
+XCfn sumn cfn sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+XCtn sumn ctn sky130_fd_pr__cap_mim_m3_1 w=72.2 l=72.2
+Cbot_fp cfp vss 40f
+Cbot_tp ctp vss 220f
+Cbot_fn cfn vss 40f
+Cbot_tn ctn vss 220f
+Cw_sump sump vss 30f
+Cw_sumn sumn vss 30f
+
+* plate switches, phi1d and phi2d taken as phi1 and phi2
+XMs1_cfp_n cfp p1 vb1 vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMs1_cfp_p cfp p1b vb1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+XMs1_cfn_n cfn p1 ve vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMs1_cfn_p cfn p1b ve vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+XMs1_ctp_n ctp p1 vb1 vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMs1_ctp_p ctp p1b vb1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+XMs1_ctn_n ctn p1 vb2 vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMs1_ctn_p ctn p1b vb2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+XMs2_cfp_n cfp p2 outp vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMs2_cfp_p cfp p2b outp vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+XMs2_cfn_n cfn p2 outn vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMs2_cfn_p cfn p2b outn vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+XMs2_ctp_n ctp p2 vb2 vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMs2_ctp_p ctp p2b vb2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+XMs2_ctn_n ctn p2 vb1 vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMs2_ctn_p ctn p2b vb1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+
+* adc sampling capacitors, on the outputs in phi2 and reset to vcm in phi1
+XMadc_pn outp p2 adcp vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+XMadc_pp outp p2b adcp vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XMadc_nn outn p2 adcn vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+XMadc_np outn p2b adcn vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 as=11.6 ad=11.6 ps=80.58 pd=80.58
+XMrst_pn adcp p1 vcm vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMrst_pp adcp p1b vcm vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+XMrst_nn adcn p1 vcm vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMrst_np adcn p1b vcm vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+Cadcp adcp vss 2p
+Cadcn adcn vss 2p
+.ends
+
+* supply, bias and vcm
+Vota_vdd ota_vdd 0 {vdd}
+Bota_ibias_dm ota_vdd ota_ibias_dm i = 4u*(temper+273.15)/300.15
+Bota_ibias_cm ota_vdd ota_ibias_cm i = 4u*(temper+273.15)/300.15
+Vota_vcm_src ota_vcm_src 0 {vdd/2}
+Rota_vcm ota_vcm_src ota_vcm 200k
+Cota_vcm ota_vcm 0 10p
+
+* diode nodes, ac ground
+Vota_vb1 ota_vb1 0 {vdd/2+0.37}
+Vota_vb2 ota_vb2 0 {vdd/2+0.315}
+Vota_ve ota_ve 0 {vdd/2-0.37}
+
+* phases held by dc gate levels, ota_phase is 1 in phi1 and 0 in phi2
+Vota_phase ota_phase 0 1
+Bota_p1 ota_p1 0 v = v(ota_phase)*v(ota_vdd)
+Bota_p1b ota_p1b 0 v = (1-v(ota_phase))*v(ota_vdd)
+Bota_p2 ota_p2 0 v = (1-v(ota_phase))*v(ota_vdd)
+Bota_p2b ota_p2b 0 v = v(ota_phase)*v(ota_vdd)
+Bota_vodset ota_vodset 0 v = (1-v(ota_phase))*1.24
+
+* differential loops, the block opened at its outputs
+Xota_dm ota_vdd 0 ota_dm_sumn ota_dm_sump ota_dm_outp ota_dm_outn ota_vcm ota_ibias_dm ota_p1 ota_p1b ota_p2 ota_p2b fd_ota
+Vota_zp ota_dm_outp_x ota_dm_outp dc 0 ac 0
+Vota_zn ota_dm_outn_x ota_dm_outn dc 0 ac 0 180
+Iota_zp 0 ota_dm_outp_x dc 0 ac 0
+Iota_zn 0 ota_dm_outn_x dc 0 ac 0 180
+Xota_dm_net ota_vdd 0 ota_dm_sump ota_dm_sumn ota_dm_outp_x ota_dm_outn_x ota_vb1 ota_vb2 ota_ve ota_vcm_src ota_p1 ota_p1b ota_p2 ota_p2b ota_network
+
+* common-mode loop, the two halves of the block opened at their control node
+Xota_cm_core ota_vdd 0 ota_cm_sumn ota_cm_sump ota_cm_outp ota_cm_outn ota_ibias_cm ota_cm_cmc fd_ota_core
+Xota_cm_cmfb ota_vdd 0 ota_cm_outp ota_cm_outn ota_cm_cmc_fb ota_vcm ota_ibias_cm ota_p1 ota_p1b ota_p2 ota_p2b fd_ota_cmfb
+Vota_zc ota_cm_cmc ota_cm_cmc_fb dc 0 ac 0
+Iota_zc 0 ota_cm_cmc dc 0 ac 0
+Xota_cm_net ota_vdd 0 ota_cm_sump ota_cm_sumn ota_cm_outp ota_cm_outn ota_vb1 ota_vb2 ota_ve ota_vcm_src ota_p1 ota_p1b ota_p2 ota_p2b ota_network
+
+* dc paths that charge and the switched cmfb give the real circuit
+* Each servo reaches its node through 1e15 H, so it is open at every analysed frequency. In phi2 the
+* differential servos put the outputs at vcm +- 0.62 V, the levels that they settle to. The common-mode
+* servo of the whole block reaches its internal control node xota_dm.cmc by name. The tanh limits keep
+* the operating point off a false solution with railed inputs, which an unlimited servo finds at ff_hot.
+Bota_dm_sp ota_dm_sp 0 v = v(ota_vcm) - 0.05*tanh(20*(v(ota_vodset)-v(ota_dm_outp)+v(ota_dm_outn)))
+Bota_dm_sn ota_dm_sn 0 v = v(ota_vcm) + 0.05*tanh(20*(v(ota_vodset)-v(ota_dm_outp)+v(ota_dm_outn)))
+Bota_dm_cm ota_dm_cm 0 v = v(ota_ibias_dm) + 0.3*tanh(20*((v(ota_dm_outp)+v(ota_dm_outn))/2-v(ota_vcm)))
+Lota_dm_sp ota_dm_sp ota_dm_sump 1e15
+Lota_dm_sn ota_dm_sn ota_dm_sumn 1e15
+Lota_dm_cm ota_dm_cm xota_dm.cmc 1e15
+Bota_cm_sp ota_cm_sp 0 v = v(ota_vcm) - 0.05*tanh(20*(v(ota_vodset)-v(ota_cm_outp)+v(ota_cm_outn)))
+Bota_cm_sn ota_cm_sn 0 v = v(ota_vcm) + 0.05*tanh(20*(v(ota_vodset)-v(ota_cm_outp)+v(ota_cm_outn)))
+Bota_cm_cm ota_cm_cm 0 v = v(ota_ibias_cm) + 0.3*tanh(20*((v(ota_cm_outp)+v(ota_cm_outn))/2-v(ota_vcm)))
+Lota_cm_sp ota_cm_sp ota_cm_sump 1e15
+Lota_cm_sn ota_cm_sn ota_cm_sumn 1e15
+Lota_cm_cm ota_cm_cm ota_cm_cmc 1e15
+
+
+* ve loop
+
+* loop gain from the vcm input. mid/vcm is L/(1+L) because the amplifier
+* sees only mid - vcm, so L = H/(1-H) without opening the loop inside vbe_gen.
+
+.subckt ve_tg a b vdd
+XN a vdd b 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XP a 0 b vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
+.ends
+
+Vve_dd ve_dd 0 {vdd}
+Vve_sum ve_sum 0 {vdd/2}
+
+* phi1d: cfn on ve, cfp and ctp on vb1, ctn on vb2
+Vve_cm1 ve_cms1 0 dc {vdd/2} ac 1
+Rve_cm1 ve_cms1 ve_cm1 200k
+XVE_B1 ve_dd 0 ve_b11 ve_b21 ve_bd1 ve_e1 ve_ota1 ve_loop1 ptat_bias
+XVE_G1 ve_dd 0 ve_b11 ve_b21 ve_bd1 ve_e1 ve_cm1 ve_loop1 vbe_gen
+XVE_O1 ve_ota1 ve_ota1 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XVE_S1 ve_e1 ve_fn1 ve_dd ve_tg
+Cve_fn1 ve_fn1 ve_sum 2p
+XVE_S2 ve_b11 ve_fp1 ve_dd ve_tg
+Cve_fp1 ve_fp1 ve_sum 2p
+XVE_S3 ve_b11 ve_tp1 ve_dd ve_tg
+Cve_tp1 ve_tp1 ve_sum 11p
+XVE_S4 ve_b21 ve_tn1 ve_dd ve_tg
+Cve_tn1 ve_tn1 ve_sum 11p
+
+* phi2d: ctn on vb1, ctp on vb2, ve unloaded
+Vve_cm2 ve_cms2 0 dc {vdd/2} ac 1
+Rve_cm2 ve_cms2 ve_cm2 200k
+XVE_B2 ve_dd 0 ve_b12 ve_b22 ve_bd2 ve_e2 ve_ota2 ve_loop2 ptat_bias
+XVE_G2 ve_dd 0 ve_b12 ve_b22 ve_bd2 ve_e2 ve_cm2 ve_loop2 vbe_gen
+XVE_O2 ve_ota2 ve_ota2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XVE_S5 ve_b12 ve_tn2 ve_dd ve_tg
+Cve_tn2 ve_tn2 ve_sum 11p
+XVE_S6 ve_b22 ve_tp2 ve_dd ve_tg
+Cve_tp2 ve_tp2 ve_sum 11p
+
+
+* Cfn takes ct*dvbe from ve at every phi1d, so the sink runs about 0.3 uA below its dc value. These
+* sources draw that average from ve in both phases, at the dvbe of the working point.
+Bve_sc1 ve_e1 0 i = 10.5e-12*(v(ve_b11)-v(ve_b21))*500e3
+Bve_sc2 ve_e2 0 i = 10.5e-12*(v(ve_b12)-v(ve_b22))*500e3
+
+.control
+set num_threads=1
+
+let ve_ok = 1
+
+* working point, the core running and the loop in regulation
+op
+let ve_dvbe_ideal = 1.380649e-23*($temp+273.15)/1.602177e-19*ln(8)
+let ve_d1 = v(ve_b11)-v(ve_b21)
+let ve_d2 = v(ve_b12)-v(ve_b22)
+let ve_c1 = v(xve_g1.mid)-v(ve_cm1)
+let ve_c2 = v(xve_g2.mid)-v(ve_cm2)
+if abs(ve_d1/ve_dvbe_ideal-1) > 0.2
+  let ve_ok = 0
+end
+if abs(ve_d2/ve_dvbe_ideal-1) > 0.2
+  let ve_ok = 0
+end
+if abs(ve_c1) > 0.05
+  let ve_ok = 0
+end
+if abs(ve_c2) > 0.05
+  let ve_ok = 0
+end
+
+ac dec 50 1k 1g
+let ve_h1 = v(xve_g1.mid)/v(ve_cm1)
+let ve_h2 = v(xve_g2.mid)/v(ve_cm2)
+let ve_l1 = ve_h1/(1-ve_h1)
+let ve_l2 = ve_h2/(1-ve_h2)
+let ve_m1 = db(ve_l1)
+let ve_m2 = db(ve_l2)
+let ve_p1 = 180+180/pi*cph(ve_l1)
+let ve_p2 = 180+180/pi*cph(ve_l2)
+if ve_m1[0] < 20
+  let ve_ok = 0
+end
+if ve_m2[0] < 20
+  let ve_ok = 0
+end
+
+* a failed measure keeps its old value, so start from impossible ones
+let ve_fu1 = -1
+let ve_fu2 = -1
+let ve_pm1 = -999
+let ve_pm2 = -999
+meas ac ve_fu1 when ve_m1=0 fall=1
+meas ac ve_fu2 when ve_m2=0 fall=1
+meas ac ve_pm1 find ve_p1 when ve_m1=0 fall=1
+meas ac ve_pm2 find ve_p2 when ve_m2=0 fall=1
+if ve_fu1 < 0
+  let ve_ok = 0
+end
+if ve_fu2 < 0
+  let ve_ok = 0
+end
+if ve_pm1 < -900
+  let ve_ok = 0
+end
+if ve_pm2 < -900
+  let ve_ok = 0
+end
+
+if ve_ok = 1
+  let ve_pm = ve_pm1
+  if ve_pm2 < ve_pm1
+    let ve_pm = ve_pm2
+  end
+  let ve_ugf1 = ve_fu1/1e6
+  let ve_ugf2 = ve_fu2/1e6
+  echo "ve_pm_deg = $&ve_pm"
+  echo "ve_pm_phi1_deg = $&ve_pm1"
+  echo "ve_pm_phi2_deg = $&ve_pm2"
+  echo "ve_ugf_phi1_mhz = $&ve_ugf1"
+  echo "ve_ugf_phi2_mhz = $&ve_ugf2"
+else
+  echo "ve loop bench failed: working point or measure not valid"
+end
+
+save v(ota_dm_outp) v(ota_dm_outn) v(ota_dm_outp_x) v(ota_dm_outn_x) v(ota_cm_cmc) v(ota_cm_cmc_fb) i(vota_zp) i(vota_zn) i(vota_zc)
+set ota_fail = 0
+
+* cases: 1 phi1 differential, 2 phi2 differential, 3 and 4 common mode in phi1 and phi2
+foreach ota_case 1 2 3 4
+  if $ota_case = 2 or $ota_case = 4
+    alter vota_phase dc = 0
+  else
+    alter vota_phase dc = 1
+  end
+
+  * voltage injection
+  if $ota_case < 3
+    alter @vota_zp[acmag] = 1
+    alter @vota_zn[acmag] = 1
+  else
+    alter @vota_zc[acmag] = 1
+  end
+  ac dec 40 10 1g
+  if $ota_case < 3
+    let ota_tv = -(v(ota_dm_outp)-v(ota_dm_outn))/(v(ota_dm_outp_x)-v(ota_dm_outn_x))
+  else
+    let ota_tv = -v(ota_cm_cmc_fb)/v(ota_cm_cmc)
+  end
+  set ota_vplot = $curplot
+
+  * current injection
+  alter @vota_zp[acmag] = 0
+  alter @vota_zn[acmag] = 0
+  alter @vota_zc[acmag] = 0
+  if $ota_case < 3
+    alter @iota_zp[acmag] = 1
+    alter @iota_zn[acmag] = 1
+  else
+    alter @iota_zc[acmag] = 1
+  end
+  ac dec 40 10 1g
+  if $ota_case < 3
+    let ota_iy = i(vota_zp)-i(vota_zn)
+    let ota_ix = 2-i(vota_zp)+i(vota_zn)
+  else
+    let ota_iy = i(vota_zc)
+    let ota_ix = 1-i(vota_zc)
+  end
+  alter @iota_zp[acmag] = 0
+  alter @iota_zn[acmag] = 0
+  alter @iota_zc[acmag] = 0
+  let ota_ti = ota_iy/ota_ix
+  let ota_tv = {$ota_vplot}.ota_tv
+  let ota_t = (ota_tv*ota_ti-1)/(ota_tv+ota_ti+2)
+
+  * worst phase margin over the falling 0 dB crossings
+  let ota_db = db(ota_t)
+  let ota_ph = 180/pi*cph(ota_t)
+  let ota_pm = 1000
+  let ota_k = 0
+  let ota_last = length(ota_db)-1
+  while ota_k < ota_last
+    if ota_db[ota_k] >= 0 and ota_db[ota_k+1] < 0
+      let ota_frac = ota_db[ota_k]/(ota_db[ota_k]-ota_db[ota_k+1])
+      let ota_cross = 180+ota_ph[ota_k]+ota_frac*(ota_ph[ota_k+1]-ota_ph[ota_k])
+      if ota_cross < ota_pm
+        let ota_pm = ota_cross
+      end
+    end
+    let ota_k = ota_k+1
+  end
+
+  * a loop with positive dc feedback or no crossing gives no figure
+  if real(ota_t[0]) <= 0 or ota_pm > 999
+    echo "error: loop case $ota_case has no valid unity-gain crossing"
+    set ota_fail = 1
+  end
+  set ota_pm{$ota_case} = "$&ota_pm"
+end
+
+if $ota_fail = 0
+  echo "ota_pm_phi1_deg = $ota_pm1"
+  echo "ota_pm_phi2_deg = $ota_pm2"
+  if $ota_pm3 < $ota_pm4
+    echo "cmfb_pm_deg = $ota_pm3"
+  else
+    echo "cmfb_pm_deg = $ota_pm4"
+  end
+end
+.endc
+.end

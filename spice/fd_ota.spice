@@ -1,0 +1,82 @@
+.subckt fd_ota vdd vss inp inn outp outn vcm ibias p1 p1b p2 p2b
+Xcore vdd vss inp inn outp outn ibias cmc fd_ota_core
+Xcmfb vdd vss outp outn cmc vcm ibias p1 p1b p2 p2b fd_ota_cmfb
+.ends
+
+* The amplifier and its common-mode feedback are separate subcircuits so that a loop bench can
+* open the common-mode loop at cmc. Only fd_ota is instantiated in the design.
+
+.subckt fd_ota_core vdd vss inp inn outp outn ibias cmc
+
+* bias chain, every nmos at 0.5 uA/um and every pmos source at 0.25 uA/um
+XMbias_in ibias ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 4 uA in, also the cmfb reference
+XMleg_a vbp ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMref_src ref_a vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ 1/20 of a folding source
+XMref_cas vbp vcp ref_a vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=3 as=9.28 ad=9.28 ps=64.58 pd=64.58 $ 1/10 of a cascode
+XMleg_b vcp ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMdiode_cp vcp vcp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.8 l=5 as=0.812 ad=0.812 ps=6.18 pd=6.18 $ sets 0.3 to 0.55 V across the sources
+XMleg_c_src ref_c vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 as=4.64 ad=4.64 ps=32.58 pd=32.58
+XMleg_c_cas vcn vcp ref_c vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=3 as=9.28 ad=9.28 ps=64.58 pd=64.58
+XMdiode_cn vcn vcn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=5 as=0.464 ad=0.464 ps=3.78 pd=3.78 $ sets 0.25 to 0.5 V across the sinks
+
+* input pair and tail
+XMtail tail ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=160 l=2 nf=8 as=29 ad=23.2 ps=202.9 pd=162.3 $ 80 uA
+XMin_p fold_n inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=192 l=1 nf=8 as=34.8 ad=27.84 ps=242.9 pd=194.3 $ near weak inversion, gm 760 uS
+XMin_n fold_p inn tail vss sky130_fd_pr__nfet_g5v0d10v5 w=192 l=1 nf=8 as=34.8 ad=27.84 ps=242.9 pd=194.3 $ near weak inversion, gm 760 uS
+
+* folding sources and cascodes
+* Keep every pmos here out of l = 1.5 to 2.5 um. The kit's bin there carries a strong impact-ionization
+* current at ss, which loads the outputs directly and takes the gain below 60 dB.
+XMsrc_p fold_p vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=320 l=4 nf=8 as=58 ad=46.4 ps=402.9 pd=322.3 $ 80 uA, long for output resistance
+XMsrc_n fold_n vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=320 l=4 nf=8 as=58 ad=46.4 ps=402.9 pd=322.3 $ 80 uA, long for output resistance
+XMcas_p outp vcp fold_p fold_p sky130_fd_pr__pfet_g5v0d10v5 w=320 l=3 nf=8 as=58 ad=46.4 ps=402.9 pd=322.3 $ 40 uA branch sets the slew, wide for headroom at ff 3.0 V
+XMcas_n outn vcp fold_n fold_n sky130_fd_pr__pfet_g5v0d10v5 w=320 l=3 nf=8 as=58 ad=46.4 ps=402.9 pd=322.3 $ own well, so vdd has no drain junction on the output
+
+* cascoded sinks, gates driven by the common-mode feedback
+XMncas_p outp vcn sink_p vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 nf=4 as=17.4 ad=11.6 ps=121.7 pd=81.16
+XMncas_n outn vcn sink_n vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 nf=4 as=17.4 ad=11.6 ps=121.7 pd=81.16
+XMsink_p sink_p cmc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=2 nf=4 as=17.4 ad=11.6 ps=121.7 pd=81.16 $ 40 uA, matches the 4 uA diode
+XMsink_n sink_n cmc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=2 nf=4 as=17.4 ad=11.6 ps=121.7 pd=81.16 $ 40 uA, matches the 4 uA diode
+
+* wire estimates
+Cw_outp outp vss 20f
+Cw_outn outn vss 20f
+Cw_fold_p fold_p vss 10f
+Cw_fold_n fold_n vss 10f
+Cw_tail tail vss 10f
+Cw_cmc cmc vss 10f
+.ends
+
+.subckt fd_ota_cmfb vdd vss outp outn cmc vcm vref p1 p1b p2 p2b
+
+* sense capacitors, 100 fF units, top plates on cmc
+XCsense_p cmc outp sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+XCsense_n cmc outn sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+
+* switched capacitors, four times the sense ones so that a common-mode error falls fivefold a frame
+XCswitch_p top_p bot_p sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99 $ 400 ff
+XCswitch_n top_n bot_n sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99 $ 400 ff
+
+* phi1, refresh between vcm and the sink reference
+XMref_top_p top_p p1 vref vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 100 fF in 875 ns, small for injection
+XMref_bot_pn bot_p p1 vcm vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMref_bot_pp bot_p p1b vcm vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMref_top_n top_n p1 vref vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMref_bot_nn bot_n p1 vcm vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMref_bot_np bot_n p1b vcm vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* phi2, in parallel with the sense capacitors
+XMsense_top_p top_p p2 cmc vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMsense_bot_pn bot_p p2 outp vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMsense_bot_pp bot_p p2b outp vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMsense_top_n top_n p2 cmc vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMsense_bot_nn bot_n p2 outn vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMsense_bot_np bot_n p2b outn vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* mim bottom plates and wires
+Cw_outp outp vss 4f
+Cw_outn outn vss 4f
+Cw_bot_p bot_p vss 4f
+Cw_bot_n bot_n vss 4f
+Cw_cmc cmc vss 5f
+.ends

@@ -1,0 +1,90 @@
+# scbandgap
+
+scbandgap is a fully differential switched-capacitor bandgap reference for the delta-sigma battery-monitor ADC of a 3.3 V microcontroller, on SKY130 with g5v0d10v5 devices, pnp_05v5 diodes and cap_mim_m3_1 capacitors. It runs from 3.0 to 3.6 V and delivers Vref = 2(Ctp+Ctn)/(Cfp+Cfn)·ΔVbe + Vbe, about 1.234 V differential around VDD/2, at the end of every φ2. Vbe is sampled straight onto the OTA outputs, centred on vcm, during auto-zero, and the ΔVbe charge of Ct adds in φ2, so there is no second input capacitor and no buffer after the OTA. One trim of Ct at 27 C and 3.3 V sets the output to the datasheet target.
+
+The whole reference is hand-written SPICE at transistor level. The phase generator is synthesisable SystemVerilog, simulated in ngspice through d_cosim and Icarus. Nothing is drawn yet, so every figure below comes from the schematic.
+
+## Block diagram
+
+```
+ vdd ─┬──────────────┬─────────────────┬───────────────────────────────┐
+      │              │                 │                               │
+  ptat_bias ─16 µA─▶ vb1 ┐          vcm_gen ── vcm ──┬────────────┐    │
+  (ΔVbe/R,  ─16 µA─▶ vb2 ├─ vbe_gen ─ ve              │            │    │
+   cascoded, ─3 µA─▶ vbd ┘  (Q1 32u, Q2 256u,        │         fd_ota ── vrefp
+   start-up) ─8 µA─▶ ve      dummy 5u, ve loop)       │       (folded  ── vrefn
+                          │ vb1 vb2 ve                │        cascode,   ▲
+                          ▼                           │        SC CMFB)   │ sump sumn
+                       sc_core (Ct, Cf, trim caps, TGs) ◀──────────────────┘
+                          ▲ p1 p1d p2 p2d (vdd levels)  ▲ t0..t4 (vdd levels)
+                     level_shifter ×4               level_shifter ×5
+                          ▲ 1.8 V                        ▲ trim[4:0]
+ clk ─▶ phase_gen (SystemVerilog) ─▶ phi1 phi1d phi2 phi2d ─▶ phi1, phi2 to the ADC
+```
+
+| block | file | function |
+|---|---|---|
+| ptat_bias | spice/ptat_bias.spice | ΔVbe over res_high_po, cascoded PMOS mirrors, start-up leg that shuts off |
+| vbe_gen | spice/vbe_gen.spice | Q1 and Q2 at 0.5 µA a unit, dummy leg, resistive midpoint and loop amplifier that hold ve |
+| fd_ota | spice/fd_ota.spice | folded cascode, 80 µA tail, 40 µA branches, Castello SC common-mode feedback |
+| vcm_gen | spice/vcm_gen.spice | VDD/2 from a res_high_po divider, filtered by 8 pF |
+| sc_core | spice/sc_core.spice | Cf of 10 and Ct of 49 units of 200 fF a side, 5-bit trim on the drive plates, transmission gates |
+| level_shifter | spice/level_shifter.spice | 1.8 V to vdd, true and complement outputs |
+| scbandgap | spice/scbandgap.spice | analog top |
+| phase_gen | rtl/phase_gen.sv | divides 16 MHz into the 2 µs frame of φ1, φ1D, φ2, φ2D |
+
+## Ports
+
+| pin | direction | level | function |
+|---|---|---|---|
+| vdd | supply | 3.0 to 3.6 V | analog supply |
+| vss | ground | 0 V | substrate and ground |
+| vccd | supply | 1.8 V | logic rail |
+| clk | input | 1.8 V | 16 MHz clock |
+| rst_n | input | 1.8 V | asynchronous reset, active low; holds φ1 and φ1D high |
+| trim[4:0] | input | 1.8 V, static | Ct trim code, 16 is mid code |
+| vrefp, vrefn | output | analog | reference, valid at the end of φ2 |
+| vcm | output | analog | VDD/2, reset level for the ADC's sampling capacitors |
+| phi1, phi2 | output | 1.8 V | phases for the ADC, which samples on the falling edge of φ2 |
+
+## Results
+
+RESULTS_TABLE
+
+## Trim
+
+The production trim reads the output at 27 C and 3.3 V at mid code, computes code = 16 + round((target − Vmid)/step) from the datasheet's target and signed step, applies it and reads again. It then refines the code once with the step that the two readings give and reads a last time. It refuses a missing, garbled, non-finite or implausible reading, a measured step of the wrong sign and a code outside 0 to 31, and reports a part whose final error exceeds 0.25 %. The target and the step are in trim/datasheet.toml, written by `make datasheet-target` from the typical design: the output at 27 C of the code of least box drift.
+
+```
+python3 trim/production.py --measure "TESTER-COMMAND {code}"
+```
+
+The measurement command is run with the code in place of `{code}` and must print one line `vout_v = X`. The exit status is 0 for a trimmed part, 1 for a part whose final error exceeds the limit and 2 for a refused trim.
+
+## Running
+
+Run the reference at the typical corner, mid code, and print its output:
+
+```
+make vref
+```
+
+Run the tests (pytest on the trim script and the bench measurements, then `signoff run` on each configuration in signoff/):
+
+```
+make test
+```
+
+CI runs .ci/run, which installs what it uses, builds the phase generator from source and runs `make test`.
+
+## Tools
+
+The project needs ngspice 45 with XSPICE and its Icarus shim (ivlng), Icarus Verilog 13, Python 3.11 with pytest, GNU make, the SKY130 PDK under $PDK_ROOT, and `signoff`, the project's sign-off. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints with the report.
+
+## Simulation time
+
+SIMULATION_TIME
+
+## Open items
+
+signoff/pending lists every row that is not met yet, with its figure, and every part that is not built yet: the model, the logic bench and reset test, the flow, the sc_core layout and the four planted faults. Design failures met on the way are described in doc/failures/, and doc/design_review.rst holds the review of the plan.
