@@ -65,6 +65,10 @@ Bn2_sn n2_sn 0 v = v(n2_vcm) + 0.05*tanh(20*(1.2-v(n2_outp)+v(n2_outn)))
 Ln2_sp n2_sp n2_sump 1e15
 Ln2_sn n2_sn n2_sumn 1e15
 
+* starting guesses of the phase states, without which the operating point can fail at ss_cold
+.nodeset v(n1_outp)={vdd/2} v(n1_outn)={vdd/2} v(n1_sump)={vdd/2} v(n1_sumn)={vdd/2}
+.nodeset v(n2_outp)={vdd/2+0.6} v(n2_outn)={vdd/2-0.6} v(n2_sump)={vdd/2} v(n2_sumn)={vdd/2}
+
 * the noise analysis needs an input; its gain is not used
 Vn_in n_in 0 dc 0 ac 1
 Rn_in n_in 0 1k

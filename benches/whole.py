@@ -146,6 +146,12 @@ def trimmed_code(corner):
     return result
 
 
+def trimmed_run(corner, name, template, figure):
+    """One deck at the code that the production trim finds, returning one figure."""
+    code = trimmed_code(corner).code
+    return run(corner, name, template, [figure], params={"code": code})[figure]
+
+
 def main(bench):
     """Run a command bench and exit non-zero when a simulation fails."""
     try:
