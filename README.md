@@ -71,9 +71,9 @@ Every figure is from the schematic, simulated by `signoff run signoff/scbandgap.
 | ve_loop_phase_margin (deg) | ≥ 45 | 64.3 | 69.7 | 58.0 | met |
 | bias_startup (%) | ≤ 1 | 0.0006 | 0.0026 | 0.0005 | met |
 
-The noise figures of ss_cold come from the noise bench run alone (`signoff sim signoff/scbandgap.toml noise --corner ss_cold`) after its operating point was given starting guesses. The model, logic and flow rows are not built yet and stand in signoff/pending.
+The model, logic and flow rows are not built yet and stand in signoff/pending.
 
-The project's own rows of signoff/scbandgap.toml hold the figures that the design review asked for. They come from `signoff sim` runs of the vbe and switch benches on the same design.
+The project's own rows of signoff/scbandgap.toml hold the figures that the design review asked for, from the same run.
 
 | row | bound | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -118,7 +118,7 @@ The project needs ngspice 45 with XSPICE and its Icarus shim (ivlng), Icarus Ver
 
 ## Simulation time
 
-One whole-circuit run, from the reset operating point to the third φ2 sample (the vref bench at tt), takes 30 s of CPU on one thread: `/usr/bin/time -f "%U s user" signoff sim signoff/scbandgap.toml vref --corner tt` printed 29.98 s. The whole of .ci/run took 825 s of wall time on 8 cores in a clean clone (`/usr/bin/time -f "%e s" bash .ci/run`), about 225 whole-circuit runs (about 245 run-lengths with the longer start-up runs), 120 of them in the trim bench (15 samples of eight runs). Each whole-circuit deck runs exactly one transient, because the Icarus co-simulation cannot be restarted in one ngspice process. To keep CI under 30 minutes the trim, drift, line and start-up reference runs read the second φ2 after reset, which lies within about 30 µV of the settled value, the start-up runs end at 30 µs, and the maximum step is 3.1 ns (1.1 ns in the ripple runs).
+One whole-circuit run, from the reset operating point to the third φ2 sample (the vref bench at tt), takes 30 s of CPU on one thread: `/usr/bin/time -f "%U s user" signoff sim signoff/scbandgap.toml vref --corner tt` printed 29.98 s. The whole of .ci/run took 719 s of wall time on 8 cores in a clean clone (`/usr/bin/time -f "%e s" bash .ci/run`), about 225 whole-circuit runs (about 245 run-lengths with the longer start-up runs), 120 of them in the trim bench (15 samples of eight runs). Each whole-circuit deck runs exactly one transient, because the Icarus co-simulation cannot be restarted in one ngspice process. To keep CI under 30 minutes the trim, drift, line and start-up reference runs read the second φ2 after reset, which lies within about 30 µV of the settled value, the start-up runs end at 30 µs, and the maximum step is 3.1 ns (1.1 ns in the ripple runs).
 
 ## Open items
 
