@@ -12,11 +12,11 @@ Xcmfb vdd vss outp outn cmc vcm ibias p1 p1b p2 p2b fd_ota_cmfb
 XMbias_in ibias ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 4 uA in, also the cmfb reference
 XMleg_a vbp ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XMref_src ref_a vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ 1/20 of a folding source
-XMref_cas vbp vcp ref_a vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=3 as=9.28 ad=9.28 ps=64.58 pd=64.58 $ 1/10 of a cascode
+XMref_cas vbp vcp ref_a ref_a sky130_fd_pr__pfet_g5v0d10v5 w=32 l=3 as=9.28 ad=9.28 ps=64.58 pd=64.58 $ 1/10 of a cascode, in its own well like them
 XMleg_b vcp ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XMdiode_cp vcp vcp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.8 l=5 as=0.812 ad=0.812 ps=6.18 pd=6.18 $ sets 0.3 to 0.55 V across the sources
+XMdiode_cp vcp vcp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ leaves the cascodes 80 dB of gain at ff, 125 C, 3.0 V
 XMleg_c_src ref_c vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 as=4.64 ad=4.64 ps=32.58 pd=32.58
-XMleg_c_cas vcn vcp ref_c vdd sky130_fd_pr__pfet_g5v0d10v5 w=32 l=3 as=9.28 ad=9.28 ps=64.58 pd=64.58
+XMleg_c_cas vcn vcp ref_c ref_c sky130_fd_pr__pfet_g5v0d10v5 w=32 l=3 as=9.28 ad=9.28 ps=64.58 pd=64.58
 XMdiode_cn vcn vcn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=5 as=0.464 ad=0.464 ps=3.78 pd=3.78 $ sets 0.25 to 0.5 V across the sinks
 
 * input pair and tail
