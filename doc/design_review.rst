@@ -25,7 +25,7 @@ The plan was reviewed once before any design work, by reading the specification,
    * - R3
      - The switches that pass vcm sit in the transmission-gate dead zone at ss, −40 C, 3.0 V, and a 1/0.5 µm gate there was taken as 100 kΩ, which drops the φ1 phase margin to about 32°.
      - medium
-     - The auto-zero shorts are 4/0.5 µm NMOS with 8/0.5 µm PMOS. With the kit's model a 1/0.5 µm gate is 12 kΩ at ss_cold, not 100 kΩ, so the case was pessimistic, but the sizing stands.
+     - The auto-zero shorts are 4/0.5 µm NMOS with 8/0.5 µm PMOS. With the kit's model a 1/0.5 µm gate is 12 kΩ at ss_cold, not 100 kΩ (switch bench with those sizes, schematic), so the case was pessimistic, but the sizing stands.
      - ota_phase_margin_phi1 at ss_cold; the switch bench prints R_on at each corner, with a goal of 20 kΩ.
    * - R4
      - An amplifier holding (vbd + ve)/2 at vcm with two input pairs carries Veb/2 across each pair, where its gain is near zero, so ve runs to a rail on a 1 % tail mismatch.

@@ -53,21 +53,21 @@ Every figure is from the schematic, simulated by `signoff run signoff/scbandgap.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| function_typical, output at mid code (V) | 1.15 to 1.30 | 1.2306 | | | met |
-| function_corners, output at mid code (V) | 1.10 to 1.35 | 1.2306 | 1.2283 | 1.2239 | met |
-| trim_accuracy, after trim (%) | ≤ 0.25 | 0.083 | 0.060 | 0.062 | met |
-| drift, box method (ppm/C) | ≤ 40 | 24.9 | 25.7 | 24.3 | met |
-| drift_stretch (ppm/C) | ≤ 25 | 24.9 | 25.7 | 24.3 | missed at ss_cold (stretch) |
-| line_regulation, 3.0 to 3.6 V (mV) | ≤ 2 | 0.31 | 0.21 | 1.78 | met |
-| supply_ripple, 100 mV at 10 MHz (mV) | ≤ 2 | 3.71 | 3.71 | 3.91 | missed, pending |
-| settling, 800 ns after φ2 rises (%) | ≤ 0.01 | 0.00024 | 0.0037 | below 1e-5 | met |
+| function_typical, output at mid code (V) | 1.15 to 1.30 | 1.2305 | | | met |
+| function_corners, output at mid code (V) | 1.10 to 1.35 | 1.2305 | 1.2281 | 1.2238 | met |
+| trim_accuracy, after trim (%) | ≤ 0.25 | 0.089 | 0.051 | 0.073 | met |
+| drift, box method (ppm/C) | ≤ 40 | 24.7 | 25.0 | 24.6 | met |
+| drift_stretch (ppm/C) | ≤ 25 | 24.7 | 24.99 | 24.6 | met (stretch) |
+| line_regulation, 3.0 to 3.6 V (mV) | ≤ 2 | 0.32 | 0.23 | 0.66 | met |
+| supply_ripple, 100 mV at 10 MHz (mV) | ≤ 2 | 4.12 | 3.70 | 4.33 | missed, pending |
+| settling, 800 ns after φ2 rises (%) | ≤ 0.01 | 0.00024 | 0.0040 | below 1e-5 | met |
 | startup_1us (µs) | ≤ 20 | 7.84 | 7.81 | 7.86 | met |
 | startup_10us (µs) | ≤ 20 | 7.85 | 7.81 | 7.86 | met |
-| supply_current (µA) | ≤ 400 | 242.4 | | | met |
-| noise_estimate, .noise and kT/C estimate (µVrms) | ≤ 400 | 365 | 313 | 430 | missed at ff_hot (stretch) |
-| ota_phase_margin_phi1 (deg) | ≥ 60 | 93.3 | 102.9 | 88.2 | met |
-| ota_phase_margin_phi2 (deg) | ≥ 60 | 92.7 | 99.1 | 90.1 | met |
-| cmfb_phase_margin (deg) | ≥ 45 | 88.4 | 88.3 | 88.9 | met |
+| supply_current (µA) | ≤ 400 | 241.4 | | | met |
+| noise_estimate, .noise and kT/C estimate (µVrms) | ≤ 400 | 364 | 312 | 431 | missed at ff_hot (stretch) |
+| ota_phase_margin_phi1 (deg) | ≥ 60 | 93.1 | 102.6 | 88.1 | met |
+| ota_phase_margin_phi2 (deg) | ≥ 60 | 92.6 | 99.0 | 90.0 | met |
+| cmfb_phase_margin (deg) | ≥ 45 | 88.7 | 88.6 | 89.1 | met |
 | ve_loop_phase_margin (deg) | ≥ 45 | 64.3 | 69.7 | 58.0 | met |
 | bias_startup (%) | ≤ 1 | 0.0006 | 0.0026 | 0.0005 | met |
 
@@ -78,11 +78,11 @@ The project's own rows of signoff/scbandgap.toml hold the figures that the desig
 | row | bound | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | vcm_switch_ron, R_on of the auto-zero switch (kΩ) | ≤ 20 | 1.24 | 2.34 | 1.08 |
-| ve_recovery, ve against vcm as φ1 falls (µV) | ±100 | −2.0 | −5.0 | 0.18 |
-| veb1_sample, Veb of Q1 as φ1 falls (µV) | ±100 | −10.4 | −17.2 | −3.3 |
-| dvbe_phi1, vb1 − vb2 at the end of φ1 (µV) | ±10 | −1.35 | −2.15 | −0.23 |
-| dvbe_phi2, vb1 − vb2 at the end of φ2 (µV) | ±10 | −0.09 | −0.90 | 0.07 |
-| centring, (vb1 + ve)/2 − vcm (mV) | ±25 | 5.55 | 7.99 | 1.63 |
+| ve_recovery, ve against vcm as φ1 falls (µV) | ±100 | −3.2 | −6.6 | −1.2 |
+| veb1_sample, Veb of Q1 as φ1 falls (µV) | ±100 | −13.3 | −20.5 | −7.6 |
+| dvbe_phi1, vb1 − vb2 at the end of φ1 (µV) | ±10 | −1.82 | −2.67 | −0.95 |
+| dvbe_phi2, vb1 − vb2 at the end of φ2 (µV) | ±10 | −0.09 | −0.94 | 0.08 |
+| centring, (vb1 + ve)/2 − vcm (mV) | ±25 | 5.55 | 7.99 | 1.62 |
 
 The datasheet target is 1.23439 V at 27 C and 3.3 V, with a step of +2.278 mV a code, from `make datasheet-target` (least box drift of 22.2 ppm/C at code 17.67 on the typical schematic). The vb1/vb2 mirror gives σ(I1/I2) = 0.11 % over 20 fixed-seed samples at tt (`make match`).
 
@@ -118,7 +118,7 @@ The project needs ngspice 45 with XSPICE and its Icarus shim (ivlng), Icarus Ver
 
 ## Simulation time
 
-One whole-circuit run, from the reset operating point to the third φ2 sample (the vref bench at tt), takes 30 s of CPU on one thread: `/usr/bin/time -f "%U s user" signoff sim signoff/scbandgap.toml vref --corner tt` printed 29.98 s. The whole of .ci/run took 719 s of wall time on 8 cores in a clean clone (`/usr/bin/time -f "%e s" bash .ci/run`), about 225 whole-circuit runs (about 245 run-lengths with the longer start-up runs), 120 of them in the trim bench (15 samples of eight runs). Each whole-circuit deck runs exactly one transient, because the Icarus co-simulation cannot be restarted in one ngspice process. To keep CI under 30 minutes the trim, drift, line and start-up reference runs read the second φ2 after reset, which lies within about 30 µV of the settled value, the start-up runs end at 30 µs, and the maximum step is 3.1 ns (1.1 ns in the ripple runs).
+One whole-circuit run, from the reset operating point to the third φ2 sample (the vref bench at tt), takes 30 s of CPU on one thread: `/usr/bin/time -f "%U s user" signoff sim signoff/scbandgap.toml vref --corner tt` printed 29.98 s. The whole of .ci/run took 737 s of wall time on 8 cores in a clean clone (`/usr/bin/time -f "%e s" bash .ci/run`), about 225 whole-circuit runs (about 245 run-lengths with the longer start-up runs), 120 of them in the trim bench (15 samples of eight runs). Each whole-circuit deck runs exactly one transient, because the Icarus co-simulation cannot be restarted in one ngspice process. To keep CI under 30 minutes the trim, drift, line and start-up reference runs read the second φ2 after reset, which lies within about 30 µV of the settled value, the start-up runs end at 30 µs, and the maximum step is 3.1 ns (1.1 ns in the ripple runs).
 
 ## Open items
 
