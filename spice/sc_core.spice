@@ -1,4 +1,4 @@
-.subckt sc_core vdd vss vb1 vb2 ve vcm sump sumn outp outn p1 p1b p1d p1db p2d p2db
+.subckt sc_core vss vwell vb1 vb2 ve vcm sump sumn outp outn p1 p1b p1d p1db p2d p2db
 + t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b
 
 * feedback capacitor, side p
@@ -216,11 +216,6 @@ XMNtrn4 tn4 t4 ctn vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps
 XMPtrn4 tn4 t4b ctn vwell sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XMNtvn4 tn4 t4b vcm vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMPtvn4 tn4 t4 vcm vwell sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
-
-* Switch wells on a filtered rail. On vdd their drain and source junctions couple supply ripple
-* into the plates and the summing nodes, unequally on the two sides.
-XRwell vdd vwell vss sky130_fd_pr__res_high_po w=0.35 l=536 $ 500 kohm, the wells draw only leakage
-XCwell vwell vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pf, corner at 160 khz
 
 * wire and bottom-plate estimates, 3.3 ff a unit of met3 plate
 Cw_sump sump vss 30f

@@ -1,15 +1,18 @@
 .subckt scbandgap vdd vss vccd phi1 phi1d phi2 phi2d trim0 trim1 trim2 trim3 trim4 vrefp vrefn vcm
 
-* phases and trim bits to vdd levels
-Xls_p1 vdd vccd vss phi1 p1 p1b level_shifter
-Xls_p1d vdd vccd vss phi1d p1d p1db level_shifter
-Xls_p2 vdd vccd vss phi2 p2 p2b level_shifter
-Xls_p2d vdd vccd vss phi2d p2d p2db level_shifter
-Xls_t0 vdd vccd vss trim0 t0 t0b level_shifter
-Xls_t1 vdd vccd vss trim1 t1 t1b level_shifter
-Xls_t2 vdd vccd vss trim2 t2 t2b level_shifter
-Xls_t3 vdd vccd vss trim3 t3 t3b level_shifter
-Xls_t4 vdd vccd vss trim4 t4 t4b level_shifter
+* filtered rails for the switch wells and the switch drivers
+Xfilter vdd vss vwell vdrv supply_filter
+
+* phases and trim bits to vdrv levels
+Xls_p1 vdrv vccd vss phi1 p1 p1b level_shifter
+Xls_p1d vdrv vccd vss phi1d p1d p1db level_shifter
+Xls_p2 vdrv vccd vss phi2 p2 p2b level_shifter
+Xls_p2d vdrv vccd vss phi2d p2d p2db level_shifter
+Xls_t0 vdrv vccd vss trim0 t0 t0b level_shifter
+Xls_t1 vdrv vccd vss trim1 t1 t1b level_shifter
+Xls_t2 vdrv vccd vss trim2 t2 t2b level_shifter
+Xls_t3 vdrv vccd vss trim3 t3 t3b level_shifter
+Xls_t4 vdrv vccd vss trim4 t4 t4b level_shifter
 
 * bias, diodes and common mode
 Xbias vdd vss vb1 vb2 vbd ve iota iloop ptat_bias
@@ -18,7 +21,7 @@ Xvcm vdd vss vcm vcm_gen
 
 * sump feeds back to vrefp, so it is the inverting input of that side
 Xota vdd vss sumn sump vrefp vrefn vcm iota p1 p1b p2 p2b fd_ota
-Xcore vdd vss vb1 vb2 ve vcm sump sumn vrefp vrefn p1 p1b p1d p1db p2d p2db
+Xcore vss vwell vb1 vb2 ve vcm sump sumn vrefp vrefn p1 p1b p1d p1db p2d p2db
 + t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b sc_core
 
 * wire estimates between blocks
