@@ -1,5 +1,6 @@
 IVERILOG ?= iverilog
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all rtl vref test pytest signoff datasheet-target match clean
@@ -18,7 +19,13 @@ vref: rtl
 
 test: pytest signoff
 
-pytest:
+# python packages, pinned, in the project's own environment
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+pytest: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl
