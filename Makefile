@@ -3,7 +3,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl vref test pytest signoff datasheet-target match clean
+.PHONY: all rtl vref test pytest signoff datasheet-target match diodes level-shifter clean
 
 all: rtl
 
@@ -38,6 +38,13 @@ datasheet-target: rtl
 # vb1 to vb2 current ratio over 20 fixed-seed mismatch samples
 match:
 	signoff sim design/design.toml match --corner tt --samples 20
+
+# diode pair over temperature and the level shifter's edges, at the typical corner
+diodes:
+	signoff sim design/design.toml diodes --corner tt
+
+level-shifter:
+	signoff sim design/design.toml level_shifter --corner tt
 
 clean:
 	rm -rf build/rtl build/signoff
