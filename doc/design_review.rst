@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before any design work, by reading the specification, the locked limits and the plan and working concrete cases by hand from the kit's models. A second reading of the plan and the specification added the cases S1 to S3. Neither round simulated anything. The table gives each case that held, the fix taken, and the run that now covers it. Every run named here is a schematic simulation.
+The plan was reviewed once before any design work, by reading the specification, the locked limits and the plan and working concrete cases by hand from the kit's models. A second reading of the plan and the specification added the cases S1 to S3. Neither round simulated anything. The first build was then read at review as a designer would (its netlists, benches, a clean clone's CI run and the waveforms of a mid-code run at ss_cold and of a ripple run at tt), and the changes that followed it were reviewed once more. That round added T1 to T7. The table gives each case that held, the fix taken, and the run that now covers it. Every run named here is a schematic simulation.
 
 .. list-table::
    :header-rows: 1
@@ -72,6 +72,41 @@ The plan was reviewed once before any design work, by reading the specification,
      - medium
      - The ripple bench places a rising and a falling ripple edge 2, 5, 10 and 25 ns before the instant the ADC's switch opens, in eight runs against one without ripple, and reports the largest shift.
      - supply_ripple at every corner.
+   * - T1
+     - Under ripple the output at the sampling instant follows vb1 − vb2 times 2Ct/Cf, about 10.5. Each supply edge kicked vb1 (32 PNP units) by 5.5 mV and vb2 (256 units) by 3 mV at tt, because the two nodes have different capacitance, and the output moved 4.1 mV.
+     - high
+     - vb1, vb2 and ve present equal impedance to a common disturbance through MIM capacitance. The sc_core level shifters run from vdrv, a filtered driver rail of supply_filter, and the OTA's PMOS bias lines are bypassed to vdd.
+     - supply_ripple at every corner; the isolation runs of the failure note "Output shift under supply ripple" (make ripple-isolation).
+   * - T2
+     - The loop bench carried its own copy of sc_core's capacitors and switches, so the phase margins would never see the drawn array.
+     - medium
+     - The loop bench instantiates sc_core, which is the extracted netlist once sc_core has its layout.
+     - ota_phase_margin_phi1, ota_phase_margin_phi2, cmfb_phase_margin and ve_loop_phase_margin with sc_core extracted.
+   * - T3
+     - The production trim ended with a traceback and exit status 1, the status of a failing part, when the measurement command could not start or the datasheet file was missing or garbled, so a tester would bin a good part.
+     - medium
+     - Each of these is a refusal with exit status 2 and a one-line reason.
+     - tests/test_trim.py.
+   * - T4
+     - Ct is 10.55 pF a side at mid code, where the specification asks for near 11.2 pF.
+     - low
+     - The design keeps the minimum-drift gain (2Ct/Cf of 10.47 at mid code against 10.53 for least drift at 0.5 µA a diode unit), and the README states Ct, Cf and the gain as built.
+     - trim codes at every corner and sample; drift.
+   * - T5
+     - The eight-phase ripple grid (2, 5, 10 and 25 ns after each edge) can miss a peak that a design change moves between grid points, by up to half at a 20 ns decay.
+     - medium
+     - A 20-phase sweep at tt, 5 ns apart, after the change shows whether the grid holds the worst phase.
+     - make ripple-sweep, recorded in the failure note "Output shift under supply ripple".
+   * - T6
+     - sc_core held the 500 kΩ res_high_po of its well filter, so a layout of MIM and MOS devices only would fail LVS, and tying the wells to vdd to pass it would remove the filter.
+     - medium
+     - The well and driver filters form the leaf block supply_filter at the top level, and sc_core takes vwell as a port.
+     - LVS of sc_core; supply_ripple.
+   * - T7
+     - The locked trim_step row is met about 13 times over, and no layout slip that LVS misses moves it. A phase line with 6.7 fF more coupling into one summing node than into the other moves the output 2 mV across 3.0 to 3.6 V.
+     - low
+     - The row stays as the trim DAC's check. A project row on the extracted sc_core bounds the p–n difference of each phase and trim line's coupling into sump and sumn, and the planted layout fault is one that DRC and LVS pass and that row catches.
+     - sc_core's own configuration (signoff/sc_core.toml); line_regulation with sc_core extracted; the layout fault.
 
 Findings not taken
 ------------------
