@@ -88,9 +88,9 @@ The plan was reviewed once before any design work, by reading the specification,
      - Each of these is a refusal with exit status 2 and a one-line reason.
      - tests/test_trim.py.
    * - T4
-     - Ct is 10.55 pF a side at mid code, where the specification asks for near 11.2 pF.
+     - Ct is 10.47 pF a side at mid code, where the specification asks for near 11.2 pF.
      - low
-     - The design keeps the minimum-drift gain (2Ct/Cf of 10.47 at mid code against 10.53 for least drift at 0.5 µA a diode unit), and the README states Ct, Cf and the gain as built.
+     - The design keeps the minimum-drift gain (2Ct/Cf of 10.47 at mid code, against 10.53 for least drift at 0.5 µA a diode unit from make diodes), and the README states Ct, Cf and the gain as built.
      - trim codes at every corner and sample; drift.
    * - T5
      - The eight-phase ripple grid (2, 5, 10 and 25 ns after each edge) can miss a peak that a design change moves between grid points, by up to half at a 20 ns decay.

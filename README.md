@@ -29,9 +29,21 @@ The whole reference is hand-written SPICE at transistor level. The phase generat
 | fd_ota | spice/fd_ota.spice | folded cascode, 80 µA tail, 40 µA branches, Castello SC common-mode feedback |
 | vcm_gen | spice/vcm_gen.spice | VDD/2 from a res_high_po divider, filtered by 8 pF |
 | sc_core | spice/sc_core.spice | Cf of 10 and Ct of 49 units of 200 fF a side, 5-bit trim on the drive plates, transmission gates |
+| supply_filter | spice/supply_filter.spice | RC-filtered rails for the switch wells (vwell) and the sc_core level shifters (vdrv) |
 | level_shifter | spice/level_shifter.spice | 1.8 V to vdd, true and complement outputs |
 | scbandgap | spice/scbandgap.spice | analog top |
 | phase_gen | rtl/phase_gen.sv | divides 16 MHz into the 2 µs frame of φ1, φ1D, φ2, φ2D |
+
+The capacitor network as built differs from the specification's "Ct near 11.2 pF". The kit's MIM model gives 200.0 fF for the 9.85 µm unit and 167.5 fF for the 9.002 µm trim cap (.ac of the kit's model at tt), so the network at mid code is as follows.
+
+| item | as built | note |
+|---|---|---|
+| Cf, each side | 2.000 pF | 10 units |
+| Ct, each side, mid code | 10.47 pF | 49 units and the 0.67 pF of trim bit 4 |
+| trim step | 41.9 fF, 0.40 % of Ct | bit 0; bits 1 to 4 are 2, 4, 8 and 16 times |
+| gain 2Ct/Cf, mid code | 10.47 | 9.80 at code 0, 11.10 at code 31 |
+
+The gain is centred on the minimum-drift gain of the diodes as built, 10.53 at 0.5 µA a diode unit (benches/diodes.sp, `make diodes`, schematic). The specification's 11.2 assumed a lower current density in the diodes, which were raised to 16 µA a leg for φ2 settling at ss_cold, and a Ct of 11.2 pF would leave the least-drift gain near code 1, at the end of the trim range.
 
 ## Ports
 
