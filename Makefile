@@ -3,7 +3,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl vref test pytest signoff datasheet-target match diodes level-shifter clean
+.PHONY: all rtl vref test pytest signoff datasheet-target match diodes level-shifter ripple-isolation ripple-sweep clean
 
 all: rtl
 
@@ -17,7 +17,7 @@ build/rtl/phase_gen.vvp: rtl/phase_gen.sv
 vref: rtl
 	signoff sim signoff/scbandgap.toml vref --corner tt
 
-test: pytest signoff
+test: layout pytest signoff
 
 # python packages, pinned, in the project's own environment
 $(VENV)/installed: requirements.txt
@@ -28,7 +28,7 @@ $(VENV)/installed: requirements.txt
 pytest: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # rewrites trim/datasheet.toml from the typical design
@@ -46,5 +46,40 @@ diodes:
 level-shifter:
 	signoff sim design/design.toml level_shifter --corner tt
 
+# supply ripple at the typical corner: blocks on a clean supply in turn, and 20 phases against the grid
+ripple-isolation: rtl
+	signoff sim design/design.toml ripple_isolation --corner tt
+
+ripple-sweep: rtl
+	signoff sim design/design.toml ripple_sweep --corner tt
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+CROSSINGS := ss_cold_hv,ff_hot_lv,ss_rc_low,ff_rc_high
+CROSSING_BENCHES := bias loop ota_gain level_shifter switch rails
+
+.PHONY: crossings spread
+crossings:
+	signoff sim design/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 3
+
+# untrimmed output at mid code over 30 fixed-seed mismatch samples at tt, and the codes it implies
+spread: rtl
+	signoff sim design/design.toml spread --corner tt --samples 30 -j 3
+	python3 benches/spread.py build/signoff/design.sim.spread/spec/values.csv --samples 30
+
+# sc_core drawn by the kit's generators in Magic, and its plot for the documentation
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: layout layout-plot
+layout: build/layout/sc_core.gds
+
+build/layout/sc_core.gds: layout/sc_core.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/sc_core.tcl > magic.log 2>&1
+	grep -q "sc_core drawn" build/layout/magic.log
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/sc_core.gds doc/sc_core_layout.png 700
+
 clean:
-	rm -rf build/rtl build/signoff
+	rm -rf build/rtl build/signoff build/layout

@@ -217,21 +217,4 @@ XMPtrn4 tn4 t4b ctn vwell sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 as=2.32 ad=2.32
 XMNtvn4 tn4 t4b vcm vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMPtvn4 tn4 t4 vcm vwell sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
-* wire and bottom-plate estimates, 3.3 ff a unit of met3 plate
-Cw_sump sump vss 30f
-Cw_cfp cfp vss 43f
-Cw_ctp ctp vss 180f
-Cw_tp0 tp0 vss 4f
-Cw_tp1 tp1 vss 5f
-Cw_tp2 tp2 vss 7f
-Cw_tp3 tp3 vss 12f
-Cw_tp4 tp4 vss 20f
-Cw_sumn sumn vss 30f
-Cw_cfn cfn vss 43f
-Cw_ctn ctn vss 180f
-Cw_tn0 tn0 vss 4f
-Cw_tn1 tn1 vss 5f
-Cw_tn2 tn2 vss 7f
-Cw_tn3 tn3 vss 12f
-Cw_tn4 tn4 vss 20f
 .ends sc_core
