@@ -293,6 +293,12 @@ XQ2_254 vss ve vb2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2_255 vss ve vb2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2_256 vss ve vb2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
+* Q2's emitter junction is 224 units larger than Q1's, about 3.2 pF at every corner (3.03 to 3.35 pF).
+* The same capacitance across Q1's junction gives vb1 and vb2 equal impedance, so a common kick
+* leaves vb1 - vb2 alone. To ve, not to vss, because the junction's other side is the base.
+XCeq1 vb1 ve sky130_fd_pr__cap_mim_m3_1 w=28.1 l=28.1 $ 1.6 pf
+XCeq2 vb1 ve sky130_fd_pr__cap_mim_m3_1 w=28.1 l=28.1 $ 1.6 pf
+
 * dummy leg, 5 units so that it matches the density of q1 once the divider takes its share
 XQD_1 vss ve vbd sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQD_2 vss ve vbd sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -379,6 +385,7 @@ XCE15 ve vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 Cw_ctb vbd vss 5f $ mim bottom plate
 Cw_cbb ve vss 5f $ mim bottom plate
+Cw_ceqb ve vss 55f $ bottom plates of ceq, 3.3 ff a 200 ff unit
 Cw_ve ve vss 100f $ wire estimate
 Cw_vb1 vb1 vss 50f $ wire estimate
 Cw_vb2 vb2 vss 100f $ wire estimate
