@@ -1,62 +1,15 @@
 loop: phase margins of the ota in phi1, phi2 and its common-mode loop, and of the ve loop
 
+* sc_core is the feedback network of every loop, reached through its ports only, so that the
+* extracted array replaces it once drawn. The trim sits at mid code and vwell is tied to vdd.
+
+.include benches/adc_load.inc
+
 * ota loops
-
-* summing nodes, cf, ct and their switches as in sc_core, and the adc load
-.subckt ota_network vdd vss sump sumn outp outn vb1 vb2 ve vcm p1 p1b p2 p2b
-
-* auto-zero shorts, the vcm switch of benches/switch.sp
-XMaz_pn sump p1 outp vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMaz_pp sump p1b outp vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XMaz_nn sumn p1 outn vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMaz_np sumn p1b outn vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
-
-* cf and ct, one kit mim of each array's area, top plates on the summing nodes
-* The bottom-plate and summing-node capacitors are estimates until sc_core is extracted.
-XCfp sump cfp sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-XCtp sump ctp sky130_fd_pr__cap_mim_m3_1 w=72.2 l=72.2
-XCfn sumn cfn sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-XCtn sumn ctn sky130_fd_pr__cap_mim_m3_1 w=72.2 l=72.2
-Cbot_fp cfp vss 40f
-Cbot_tp ctp vss 220f
-Cbot_fn cfn vss 40f
-Cbot_tn ctn vss 220f
-Cw_sump sump vss 30f
-Cw_sumn sumn vss 30f
-
-* plate switches, phi1d and phi2d taken as phi1 and phi2
-XMs1_cfp_n cfp p1 vb1 vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMs1_cfp_p cfp p1b vb1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
-XMs1_cfn_n cfn p1 ve vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMs1_cfn_p cfn p1b ve vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
-XMs1_ctp_n ctp p1 vb1 vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMs1_ctp_p ctp p1b vb1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
-XMs1_ctn_n ctn p1 vb2 vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMs1_ctn_p ctn p1b vb2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
-XMs2_cfp_n cfp p2 outp vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMs2_cfp_p cfp p2b outp vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
-XMs2_cfn_n cfn p2 outn vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMs2_cfn_p cfn p2b outn vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
-XMs2_ctp_n ctp p2 vb2 vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMs2_ctp_p ctp p2b vb2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
-XMs2_ctn_n ctn p2 vb1 vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMs2_ctn_p ctn p2b vb1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
-
-* adc sampling capacitors, on the outputs in phi2 and reset to vcm in phi1
-XMadc_pn outp p2 adcp vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
-XMadc_pp outp p2b adcp vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 as=11.6 ad=11.6 ps=80.58 pd=80.58
-XMadc_nn outn p2 adcn vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
-XMadc_np outn p2b adcn vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 as=11.6 ad=11.6 ps=80.58 pd=80.58
-XMrst_pn adcp p1 vcm vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMrst_pp adcp p1b vcm vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
-XMrst_nn adcn p1 vcm vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMrst_np adcn p1b vcm vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
-Cadcp adcp vss 2p
-Cadcn adcn vss 2p
-.ends
 
 * supply, bias and vcm
 Vota_vdd ota_vdd 0 {vdd}
+Vota_vccd ota_vccd 0 {vdd_logic}
 Bota_ibias_dm ota_vdd ota_ibias_dm i = 4u*(temper+273.15)/300.15
 Bota_ibias_cm ota_vdd ota_ibias_cm i = 4u*(temper+273.15)/300.15
 Vota_vcm_src ota_vcm_src 0 {vdd/2}
@@ -69,12 +22,21 @@ Vota_vb2 ota_vb2 0 {vdd/2+0.315}
 Vota_ve ota_ve 0 {vdd/2-0.37}
 
 * phases held by dc gate levels, ota_phase is 1 in phi1 and 0 in phi2
+* phi1d and phi2d are held like phi1 and phi2, and the adc's shifters take the 1.8 V phases.
 Vota_phase ota_phase 0 1
 Bota_p1 ota_p1 0 v = v(ota_phase)*v(ota_vdd)
 Bota_p1b ota_p1b 0 v = (1-v(ota_phase))*v(ota_vdd)
 Bota_p2 ota_p2 0 v = (1-v(ota_phase))*v(ota_vdd)
 Bota_p2b ota_p2b 0 v = v(ota_phase)*v(ota_vdd)
+Bota_phi1 ota_phi1 0 v = v(ota_phase)*v(ota_vccd)
+Bota_phi2 ota_phi2 0 v = (1-v(ota_phase))*v(ota_vccd)
 Bota_vodset ota_vodset 0 v = (1-v(ota_phase))*1.24
+
+* trim at mid code 16, only t4 set
+Vota_t4 ota_t4 0 {vdd}
+Vota_t4b ota_t4b 0 0
+Vota_tlow ota_tlow 0 0
+Vota_tlowb ota_tlowb 0 {vdd}
 
 * differential loops, the block opened at its outputs
 Xota_dm ota_vdd 0 ota_dm_sumn ota_dm_sump ota_dm_outp ota_dm_outn ota_vcm ota_ibias_dm ota_p1 ota_p1b ota_p2 ota_p2b fd_ota
@@ -82,14 +44,26 @@ Vota_zp ota_dm_outp_x ota_dm_outp dc 0 ac 0
 Vota_zn ota_dm_outn_x ota_dm_outn dc 0 ac 0 180
 Iota_zp 0 ota_dm_outp_x dc 0 ac 0
 Iota_zn 0 ota_dm_outn_x dc 0 ac 0 180
-Xota_dm_net ota_vdd 0 ota_dm_sump ota_dm_sumn ota_dm_outp_x ota_dm_outn_x ota_vb1 ota_vb2 ota_ve ota_vcm_src ota_p1 ota_p1b ota_p2 ota_p2b ota_network
+Xota_dm_core 0 ota_vdd ota_vb1 ota_vb2 ota_ve ota_vcm ota_dm_sump ota_dm_sumn ota_dm_outp_x ota_dm_outn_x
++ ota_p1 ota_p1b ota_p1 ota_p1b ota_p2 ota_p2b
++ ota_tlow ota_tlowb ota_tlow ota_tlowb ota_tlow ota_tlowb ota_tlow ota_tlowb ota_t4 ota_t4b sc_core
+Xota_dm_adc ota_vdd 0 ota_vccd ota_phi1 ota_phi2 ota_dm_outp_x ota_dm_outn_x ota_vcm adc_load
+* top-level wire estimates
+Cota_dm_wp ota_dm_outp_x 0 60f
+Cota_dm_wn ota_dm_outn_x 0 60f
 
 * common-mode loop, the two halves of the block opened at their control node
 Xota_cm_core ota_vdd 0 ota_cm_sumn ota_cm_sump ota_cm_outp ota_cm_outn ota_ibias_cm ota_cm_cmc fd_ota_core
 Xota_cm_cmfb ota_vdd 0 ota_cm_outp ota_cm_outn ota_cm_cmc_fb ota_vcm ota_ibias_cm ota_p1 ota_p1b ota_p2 ota_p2b fd_ota_cmfb
 Vota_zc ota_cm_cmc ota_cm_cmc_fb dc 0 ac 0
 Iota_zc 0 ota_cm_cmc dc 0 ac 0
-Xota_cm_net ota_vdd 0 ota_cm_sump ota_cm_sumn ota_cm_outp ota_cm_outn ota_vb1 ota_vb2 ota_ve ota_vcm_src ota_p1 ota_p1b ota_p2 ota_p2b ota_network
+Xota_cm_net 0 ota_vdd ota_vb1 ota_vb2 ota_ve ota_vcm ota_cm_sump ota_cm_sumn ota_cm_outp ota_cm_outn
++ ota_p1 ota_p1b ota_p1 ota_p1b ota_p2 ota_p2b
++ ota_tlow ota_tlowb ota_tlow ota_tlowb ota_tlow ota_tlowb ota_tlow ota_tlowb ota_t4 ota_t4b sc_core
+Xota_cm_adc ota_vdd 0 ota_vccd ota_phi1 ota_phi2 ota_cm_outp ota_cm_outn ota_vcm adc_load
+* top-level wire estimates
+Cota_cm_wp ota_cm_outp 0 60f
+Cota_cm_wn ota_cm_outn 0 60f
 
 * dc paths that charge and the switched cmfb give the real circuit
 * Each servo reaches its node through 1e15 H, so it is open at every analysed frequency. In phi2 the
@@ -115,13 +89,11 @@ Lota_cm_cm ota_cm_cm ota_cm_cmc 1e15
 * loop gain from the vcm input. mid/vcm is L/(1+L) because the amplifier
 * sees only mid - vcm, so L = H/(1-H) without opening the loop inside vbe_gen.
 
-.subckt ve_tg a b vdd
-XN a vdd b 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XP a 0 b vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
-.ends
-
 Vve_dd ve_dd 0 {vdd}
 Vve_sum ve_sum 0 {vdd/2}
+
+* In both phases the summing nodes and outputs are held at vcm, as the ota holds them, so each
+* diode node sees its own sc_core capacitors to ac ground.
 
 * phi1d: cfn on ve, cfp and ctp on vb1, ctn on vb2
 Vve_cm1 ve_cms1 0 dc {vdd/2} ac 1
@@ -129,14 +101,9 @@ Rve_cm1 ve_cms1 ve_cm1 200k
 XVE_B1 ve_dd 0 ve_b11 ve_b21 ve_bd1 ve_e1 ve_ota1 ve_loop1 ptat_bias
 XVE_G1 ve_dd 0 ve_b11 ve_b21 ve_bd1 ve_e1 ve_cm1 ve_loop1 vbe_gen
 XVE_O1 ve_ota1 ve_ota1 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XVE_S1 ve_e1 ve_fn1 ve_dd ve_tg
-Cve_fn1 ve_fn1 ve_sum 2p
-XVE_S2 ve_b11 ve_fp1 ve_dd ve_tg
-Cve_fp1 ve_fp1 ve_sum 2p
-XVE_S3 ve_b11 ve_tp1 ve_dd ve_tg
-Cve_tp1 ve_tp1 ve_sum 11p
-XVE_S4 ve_b21 ve_tn1 ve_dd ve_tg
-Cve_tn1 ve_tn1 ve_sum 11p
+XVE_C1 0 ve_dd ve_b11 ve_b21 ve_e1 ve_sum ve_sum ve_sum ve_sum ve_sum
++ ve_dd 0 ve_dd 0 0 ve_dd
++ 0 ve_dd 0 ve_dd 0 ve_dd 0 ve_dd ve_dd 0 sc_core
 
 * phi2d: ctn on vb1, ctp on vb2, ve unloaded
 Vve_cm2 ve_cms2 0 dc {vdd/2} ac 1
@@ -144,11 +111,9 @@ Rve_cm2 ve_cms2 ve_cm2 200k
 XVE_B2 ve_dd 0 ve_b12 ve_b22 ve_bd2 ve_e2 ve_ota2 ve_loop2 ptat_bias
 XVE_G2 ve_dd 0 ve_b12 ve_b22 ve_bd2 ve_e2 ve_cm2 ve_loop2 vbe_gen
 XVE_O2 ve_ota2 ve_ota2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XVE_S5 ve_b12 ve_tn2 ve_dd ve_tg
-Cve_tn2 ve_tn2 ve_sum 11p
-XVE_S6 ve_b22 ve_tp2 ve_dd ve_tg
-Cve_tp2 ve_tp2 ve_sum 11p
-
+XVE_C2 0 ve_dd ve_b12 ve_b22 ve_e2 ve_sum ve_sum ve_sum ve_sum ve_sum
++ 0 ve_dd 0 ve_dd ve_dd 0
++ 0 ve_dd 0 ve_dd 0 ve_dd 0 ve_dd ve_dd 0 sc_core
 
 * Cfn takes ct*dvbe from ve at every phi1d, so the sink runs about 0.3 uA below its dc value. These
 * sources draw that average from ve in both phases, at the dvbe of the working point.
@@ -234,7 +199,7 @@ else
   echo "ve loop bench failed: working point or measure not valid"
 end
 
-save v(ota_dm_outp) v(ota_dm_outn) v(ota_dm_outp_x) v(ota_dm_outn_x) v(ota_cm_cmc) v(ota_cm_cmc_fb) i(vota_zp) i(vota_zn) i(vota_zc)
+save v(ota_dm_outp) v(ota_dm_outn) v(ota_dm_outp_x) v(ota_dm_outn_x) v(ota_cm_outp) v(ota_cm_outn) v(ota_cm_cmc) v(ota_cm_cmc_fb) v(ota_vcm) v(ota_vodset) i(vota_zp) i(vota_zn) i(vota_zc)
 set ota_fail = 0
 
 * cases: 1 phi1 differential, 2 phi2 differential, 3 and 4 common mode in phi1 and phi2
@@ -243,6 +208,20 @@ foreach ota_case 1 2 3 4
     alter vota_phase dc = 0
   else
     alter vota_phase dc = 1
+  end
+
+  * the outputs must sit where the servos put them, or the margins belong to another circuit
+  op
+  if $ota_case < 3
+    let ota_vd = v(ota_dm_outp)-v(ota_dm_outn)
+    let ota_vc = (v(ota_dm_outp)+v(ota_dm_outn))/2
+  else
+    let ota_vd = v(ota_cm_outp)-v(ota_cm_outn)
+    let ota_vc = (v(ota_cm_outp)+v(ota_cm_outn))/2
+  end
+  if abs(ota_vd-v(ota_vodset)) > 0.02 or abs(ota_vc-v(ota_vcm)) > 0.02
+    echo "error: loop case $ota_case working point off, outputs $&ota_vd V apart around $&ota_vc V"
+    set ota_fail = 1
   end
 
   * voltage injection

@@ -1,3 +1,4 @@
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -90,3 +91,115 @@ def test_cli_refuses_a_bad_measurement(mode, tmp_path, capsys):
     captured = capsys.readouterr()
     assert "code =" not in captured.out
     assert "trim refused" in captured.err
+
+
+with open(CASES / "bad_datasheets.toml", "rb") as handle:
+    BAD_SHEETS = tomllib.load(handle)["sheet"]
+
+GOOD_SHEET = TABLE["sheet"]
+
+
+def refusal_of(argv, capsys):
+    assert production.main(argv) == production.EXIT_REFUSED
+    captured = capsys.readouterr()
+    assert "code =" not in captured.out
+    lines = captured.err.strip().splitlines()
+    assert len(lines) == 1 and lines[0].startswith("trim refused: ")
+    return lines[0]
+
+
+def good_measure():
+    return f"{sys.executable} {PART} good {{code}}"
+
+
+@pytest.mark.parametrize("case", BAD_SHEETS, ids=[s["name"] for s in BAD_SHEETS])
+def test_bad_datasheet_is_refused(case, tmp_path, capsys):
+    sheet = tmp_path / "sheet.toml"
+    sheet.write_text(case["text"])
+    line = refusal_of(["--measure", good_measure(), "--datasheet", str(sheet)], capsys)
+    assert case["refused"] in line
+
+
+def test_missing_datasheet_is_refused(tmp_path, capsys):
+    line = refusal_of(["--measure", good_measure(),
+                       "--datasheet", str(tmp_path / "absent.toml")], capsys)
+    assert "cannot be read" in line
+
+
+def test_unreadable_datasheet_is_refused(tmp_path, capsys):
+    line = refusal_of(["--measure", good_measure(), "--datasheet", str(tmp_path)], capsys)
+    assert "cannot be read" in line
+
+
+def test_binary_datasheet_is_refused(tmp_path, capsys):
+    sheet = tmp_path / "sheet.toml"
+    sheet.write_bytes(b"[trim]\ntarget_v = \xff\xfe\x00\x81\n")
+    line = refusal_of(["--measure", good_measure(), "--datasheet", str(sheet)], capsys)
+    assert "not valid TOML" in line
+
+
+def test_good_datasheet_loads(tmp_path):
+    sheet = tmp_path / "sheet.toml"
+    sheet.write_text("[trim]\ntarget_v = 1.2\nstep_v = -0.0024\nlimit_pct = 0.25\n"
+                     "plausible_v = [1.0, 1.45]\n")
+    loaded = production.Datasheet.load(sheet)
+    assert loaded.step_v == -0.0024
+    assert loaded.plausible_v == (1.0, 1.45)
+
+
+def write_sheet(tmp_path):
+    sheet = tmp_path / "sheet.toml"
+    low, high = GOOD_SHEET["plausible_v"]
+    sheet.write_text(f"[trim]\ntarget_v = {GOOD_SHEET['target_v']}\n"
+                     f"step_v = {GOOD_SHEET['step_v']}\nlimit_pct = {GOOD_SHEET['limit_pct']}\n"
+                     f"plausible_v = [{low}, {high}]\n")
+    return str(sheet)
+
+
+def test_command_that_cannot_start_is_refused(tmp_path, capsys):
+    line = refusal_of(["--measure", str(tmp_path / "no-such-tester") + " {code}",
+                       "--datasheet", write_sheet(tmp_path)], capsys)
+    assert "cannot be started" in line
+
+
+def test_command_without_execute_permission_is_refused(tmp_path, capsys):
+    tester = tmp_path / "tester"
+    tester.write_text("#!/bin/sh\necho 'vout_v = 1.2'\n")
+    tester.chmod(0o644)
+    line = refusal_of(["--measure", f"{tester} {{code}}",
+                       "--datasheet", write_sheet(tmp_path)], capsys)
+    assert "cannot be started" in line
+
+
+@pytest.mark.parametrize("command, words", [
+    ("", "empty"),
+    ("tester 'code {code}", "cannot be split"),
+])
+def test_unusable_command_is_refused(command, words, tmp_path, capsys):
+    line = refusal_of(["--measure", command, "--datasheet", write_sheet(tmp_path)], capsys)
+    assert words in line
+
+
+def test_crash_message_stays_on_one_line(tmp_path, capsys):
+    tester = tmp_path / "tester.py"
+    tester.write_text("import sys\nprint('first\\nsecond\\nthird', file=sys.stderr)\n"
+                      "sys.exit(4)\n")
+    line = refusal_of(["--measure", f"{sys.executable} {tester} {{code}}",
+                       "--datasheet", write_sheet(tmp_path)], capsys)
+    assert line.endswith("exited with 4: third")
+
+
+@pytest.mark.parametrize("arguments, status", [
+    (["--measure", "{good}", "--datasheet", "{sheet}"], production.EXIT_PASS),
+    (["--measure", "{good}", "--datasheet", "{absent}"], production.EXIT_REFUSED),
+    (["--measure", "{dead}", "--datasheet", "{sheet}"], production.EXIT_REFUSED),
+])
+def test_script_exit_status(arguments, status, tmp_path):
+    names = {"good": good_measure(), "sheet": write_sheet(tmp_path),
+             "absent": str(tmp_path / "absent.toml"), "dead": "/nonexistent/tester {code}"}
+    argv = [argument.format(**names) if argument.startswith("{") else argument
+            for argument in arguments]
+    done = subprocess.run([sys.executable, str(ROOT / "trim" / "production.py"), *argv],
+                          capture_output=True, text=True)
+    assert done.returncode == status
+    assert "Traceback" not in done.stderr

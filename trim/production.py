@@ -24,7 +24,7 @@ EXIT_REFUSED = 2
 
 
 class TrimRefused(Exception):
-    """A reading or a code that the trim must not act on."""
+    """A reading, code, datasheet or command that the trim must not act on."""
 
 
 @dataclass
@@ -36,11 +36,34 @@ class Datasheet:
 
     @classmethod
     def load(cls, path=DATASHEET):
-        with open(path, "rb") as handle:
-            table = tomllib.load(handle)["trim"]
-        low, high = table["plausible_v"]
-        return cls(float(table["target_v"]), float(table["step_v"]),
-                   float(table["limit_pct"]), (float(low), float(high)))
+        try:
+            with open(path, "rb") as handle:
+                table = tomllib.load(handle)
+        except OSError as failure:
+            reason = failure.strerror or failure
+            raise TrimRefused(f"datasheet {path} cannot be read: {reason}") from None
+        except (tomllib.TOMLDecodeError, UnicodeDecodeError) as failure:
+            raise TrimRefused(f"datasheet {path} is not valid TOML: {failure}") from None
+        try:
+            trim_table = table["trim"]
+            low, high = trim_table["plausible_v"]
+            sheet = cls(float(trim_table["target_v"]), float(trim_table["step_v"]),
+                        float(trim_table["limit_pct"]), (float(low), float(high)))
+        except KeyError as failure:
+            raise TrimRefused(f"datasheet {path} lacks {failure.args[0]}") from None
+        except (TypeError, ValueError):
+            raise TrimRefused(f"datasheet {path} has a value of the wrong type or shape") from None
+        sheet.check(path)
+        return sheet
+
+    def check(self, path):
+        figures = (self.target_v, self.step_v, self.limit_pct) + self.plausible_v
+        low, high = self.plausible_v
+        if not all(math.isfinite(figure) for figure in figures):
+            raise TrimRefused(f"datasheet {path} holds a non-finite value")
+        if self.step_v == 0 or self.limit_pct <= 0 or not low < self.target_v < high:
+            raise TrimRefused(f"datasheet {path} holds an implausible target, step, "
+                              f"limit or range")
 
 
 @dataclass
@@ -115,12 +138,24 @@ def trim(measure, sheet):
 
 def command_measure(template):
     """Measure by running a command; {code} in it is replaced by the code."""
+    try:
+        parts = shlex.split(template)
+    except ValueError as failure:
+        raise TrimRefused(f"measurement command cannot be split: {failure}") from None
+    if not parts:
+        raise TrimRefused("measurement command is empty")
+
     def measure(code):
-        command = [part.replace("{code}", str(code)) for part in shlex.split(template)]
-        done = subprocess.run(command, capture_output=True, text=True)
+        command = [part.replace("{code}", str(code)) for part in parts]
+        try:
+            done = subprocess.run(command, capture_output=True, text=True, errors="replace")
+        except OSError as failure:
+            raise TrimRefused(f"measurement command {command[0]!r} cannot be started: "
+                              f"{failure.strerror or failure}") from None
         if done.returncode != 0:
+            last = (done.stderr.strip().splitlines() or [""])[-1][-200:]
             raise TrimRefused(f"measurement at code {code} exited with "
-                              f"{done.returncode}: {done.stderr.strip()[-300:]}")
+                              f"{done.returncode}: {last}")
         return parse_reading(done.stdout)
     return measure
 
@@ -132,8 +167,8 @@ def main(argv=None):
     parser.add_argument("--datasheet", type=Path, default=DATASHEET)
     args = parser.parse_args(argv)
 
-    sheet = Datasheet.load(args.datasheet)
     try:
+        sheet = Datasheet.load(args.datasheet)
         result = trim(command_measure(args.measure), sheet)
     except TrimRefused as refusal:
         print(f"trim refused: {refusal}", file=sys.stderr)
