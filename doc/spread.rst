@@ -21,4 +21,4 @@ The untrimmed output at mid code was simulated over 30 fixed-seed mismatch sampl
    * - codes of the lowest and highest sample
      - 19 and 18
 
-The codes use the datasheet's target (1.23439 V) and step (2.278 mV a code). The code at 3σ therefore stays 18 codes above code 0 and 11 codes below code 31, a margin of about 25 mV of output at the nearer end. The mean sits 6 mV under the target because the extracted sc_core lowers the output by about 2.3 mV against the schematic from which the target was taken, and the mismatch-free part at tt needs code 18 or 19.
+The codes use the datasheet's target (1.23439 V) and step (2.278 mV a code). The code at 3σ therefore stays 18 codes above code 0 and 11 codes below code 31, a margin of about 25 mV of output at the nearer end. The mean needs code 19, where the mismatch-free schematic needed 17 or 18, because the extracted sc_core lowers the output by about 2.3 mV against the schematic from which the target was taken.
