@@ -100,7 +100,13 @@ Ripple bench
      - 4.12
      - 3.70
      - 4.33
-   * - diode-node capacitor, vdrv at 12 kΩ and 13 pF
+   * - diode-node capacitor, vdrv at 12 kΩ and 13 pF (not kept)
      - 1.05
      -
      -
+   * - diode-node capacitor, vdrv at 5.6 kΩ and 29 pF
+     - 0.99
+     - SS_COLD
+     - FF_HOT
+
+At tt the worst phase is 25 ns after a falling edge (−0.99 mV), the last point of the grid on that edge. The 20-phase sweep of ``make ripple-sweep`` decides whether the grid holds the worst phase.
