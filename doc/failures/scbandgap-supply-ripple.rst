@@ -56,7 +56,7 @@ The runs of the middle design (first-cut vdrv filter of 12 kΩ and 13 pF) were m
 Driver rail
 -----------
 
-``signoff sim design/design.toml vdrv --corner C`` ramps vdd in 1 µs and reads vdrv over the third frame (schematic).
+``signoff sim design/design.toml vdrv --corner C`` ramps vdd in 1 µs and reads vdrv over the third frame, with sc_core as its capacitance-only extraction and the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -87,7 +87,7 @@ The first cut of 12 kΩ and 13 pF drooped by 59 mV at tt, and 7.5 kΩ with 22 pF
 Ripple bench
 ------------
 
-``signoff sim signoff/scbandgap.toml ripple --corner C`` gives the worst shift over eight phases (schematic).
+``signoff sim signoff/scbandgap.toml ripple --corner C`` gives the worst shift over eight phases, in mV. The last row simulates sc_core as its capacitance-only extraction and the other blocks as schematics, the rows above it the schematic throughout.
 
 .. list-table::
    :header-rows: 1
@@ -106,7 +106,7 @@ Ripple bench
      -
    * - diode-node capacitor, vdrv at 5.6 kΩ and 29 pF
      - 0.99
-     - SS_COLD
-     - FF_HOT
+     - 0.82
+     - 1.09
 
-At tt the worst phase is 25 ns after a falling edge (−0.99 mV), the last point of the grid on that edge. The 20-phase sweep of ``make ripple-sweep`` decides whether the grid holds the worst phase.
+At tt the worst phase is 25 ns after a falling edge (−0.99 mV), the last point of the grid on that edge. The 20-phase sweep of ``make ripple-sweep`` (shifts 5 ns apart against the grid) has not been run on this design yet, so it is still open whether the grid holds the worst phase. The isolation runs of the present design have not been repeated either.
