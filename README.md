@@ -61,42 +61,43 @@ The gain is centred on the minimum-drift gain of the diodes as built, 10.53 at 0
 
 ## Results
 
-Every figure is from the schematic, simulated by `signoff run signoff/scbandgap.toml` in the .ci/run of a clean clone on 2026-12-23. The trim, drift and their stretch rows take five fixed-seed mismatch samples at each corner and the table gives the worst; every other row is the nominal part. The rows of the specification's table use the code that the production trim finds at that corner and sample (17 or 18 in that run); the function, loop and bias rows use mid code.
+Every figure below comes from the clean-clone run of .ci/run on revision 2ff5783 (`signoff run signoff/scbandgap.toml`), with sc_core simulated as its capacitance-only extraction in every whole-circuit row and in the loop bench, and every other block as its schematic. The bias and switch rows do not contain sc_core. The trim and drift rows take five fixed-seed mismatch samples at each corner and the table gives the worst; every other row is the nominal part. The rows of the specification's table use the code that the production trim finds at that corner and sample; the function, loop and bias rows use mid code.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| function_typical, output at mid code (V) | 1.15 to 1.30 | 1.2305 | | | met |
-| function_corners, output at mid code (V) | 1.10 to 1.35 | 1.2305 | 1.2281 | 1.2238 | met |
-| trim_accuracy, after trim (%) | ≤ 0.25 | 0.089 | 0.051 | 0.073 | met |
-| drift, box method (ppm/C) | ≤ 40 | 24.7 | 25.0 | 24.6 | met |
-| drift_stretch (ppm/C) | ≤ 25 | 24.7 | 24.99 | 24.6 | met (stretch) |
-| line_regulation, 3.0 to 3.6 V (mV) | ≤ 2 | 0.32 | 0.23 | 0.66 | met |
-| supply_ripple, 100 mV at 10 MHz (mV) | ≤ 2 | 4.12 | 3.70 | 4.33 | missed, pending |
-| settling, 800 ns after φ2 rises (%) | ≤ 0.01 | 0.00024 | 0.0040 | below 1e-5 | met |
+| function_typical, output at mid code (V) | 1.15 to 1.30 | 1.2282 | | | met |
+| function_corners, output at mid code (V) | 1.10 to 1.35 | 1.2282 | 1.2261 | 1.2212 | met |
+| trim_accuracy, after trim (%) | ≤ 0.25 | 0.075 | 0.093 | 0.059 | met |
+| drift, box method (ppm/C) | ≤ 40 | 26.5 | 26.0 | 29.9 | met |
+| drift_stretch (ppm/C) | ≤ 25 | 26.5 | 26.0 | 29.9 | missed (stretch, gates nothing) |
+| line_regulation, 3.0 to 3.6 V (mV) | ≤ 2 | 0.33 | 0.25 | 0.66 | met |
+| supply_ripple, 100 mV at 10 MHz (mV) | ≤ 2 | 0.99 | 0.82 | 1.09 | met |
+| settling, 800 ns after φ2 rises (%) | ≤ 0.01 | 0.00065 | 0.0080 | below 1e-5 | met |
 | startup_1us (µs) | ≤ 20 | 7.84 | 7.81 | 7.86 | met |
-| startup_10us (µs) | ≤ 20 | 7.85 | 7.81 | 7.86 | met |
-| supply_current (µA) | ≤ 400 | 241.4 | | | met |
-| noise_estimate, .noise and kT/C estimate (µVrms) | ≤ 400 | 364 | 312 | 431 | missed at ff_hot (stretch) |
-| ota_phase_margin_phi1 (deg) | ≥ 60 | 93.1 | 102.6 | 88.1 | met |
-| ota_phase_margin_phi2 (deg) | ≥ 60 | 92.6 | 99.0 | 90.0 | met |
-| cmfb_phase_margin (deg) | ≥ 45 | 88.7 | 88.6 | 89.1 | met |
-| ve_loop_phase_margin (deg) | ≥ 45 | 64.3 | 69.7 | 58.0 | met |
+| supply_current (µA) | ≤ 400 | 241.7 | | | met |
+| noise_estimate, .noise and kT/C estimate (µVrms) | ≤ 400 | 363 | 310 | 429 | missed at ff_hot (stretch) |
+| ota_phase_margin_phi1 (deg) | ≥ 60 | no result | 101.1 | 87.9 | pending at tt |
+| ota_phase_margin_phi2 (deg) | ≥ 60 | no result | 98.6 | 90.2 | pending at tt |
+| cmfb_phase_margin (deg) | ≥ 45 | no result | 88.9 | 89.3 | pending at tt |
+| ve_loop_phase_margin (deg) | ≥ 45 | see run | 67.6 | 54.8 | met at ss_cold and ff_hot |
 | bias_startup (%) | ≤ 1 | 0.0006 | 0.0026 | 0.0005 | met |
 
-The model, logic and flow rows are not built yet and stand in signoff/pending.
+The startup_10us row and the verdict of that run had not been printed when this table was written. At tt the loop bench's φ2 operating point does not converge with sc_core extracted, so the OTA's three margins are not measured there (signoff/pending). The model, logic and flow rows are not built yet and stand in signoff/pending.
 
-The project's own rows of signoff/scbandgap.toml hold the figures that the design review asked for, from the same run.
+The project's own rows, from the same run:
 
 | row | bound | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | vcm_switch_ron, R_on of the auto-zero switch (kΩ) | ≤ 20 | 1.24 | 2.34 | 1.08 |
-| ve_recovery, ve against vcm as φ1 falls (µV) | ±100 | −3.2 | −6.6 | −1.2 |
-| veb1_sample, Veb of Q1 as φ1 falls (µV) | ±100 | −13.3 | −20.5 | −7.6 |
-| dvbe_phi1, vb1 − vb2 at the end of φ1 (µV) | ±10 | −1.82 | −2.67 | −0.95 |
-| dvbe_phi2, vb1 − vb2 at the end of φ2 (µV) | ±10 | −0.09 | −0.94 | 0.08 |
+| ve_recovery, ve against vcm as φ1 falls (µV) | ±100 | −3.2 | −6.4 | −0.8 |
+| veb1_sample, Veb of Q1 as φ1 falls (µV) | ±100 | −17.0 | −24.5 | −10.0 |
+| dvbe_phi1, vb1 − vb2 at the end of φ1 (µV) | ±10 | −2.92 | −3.96 | −1.70 |
+| dvbe_phi2, vb1 − vb2 at the end of φ2 (µV) | ±10 | −0.16 | −2.07 | 0.09 |
 | centring, (vb1 + ve)/2 − vcm (mV) | ±25 | 5.55 | 7.99 | 1.62 |
 
-The datasheet target is 1.23439 V at 27 C and 3.3 V, with a step of +2.278 mV a code, from `make datasheet-target` (least box drift of 22.2 ppm/C at code 17.67 on the typical schematic). The vb1/vb2 mirror gives σ(I1/I2) = 0.11 % over 20 fixed-seed samples at tt (`make match`).
+sc_core's own configuration (`signoff run signoff/sc_core.toml`, extracted) gave SIGNOFF PASS in the same run: trim_step 0.033, 0.064 and 0.019 of a step at tt, ss_cold and ff_hot (limit 0.5), and phase_coupling_balance 0.069 fF (limit 1 fF).
+
+The datasheet target is 1.23439 V at 27 C and 3.3 V, with a step of +2.278 mV a code, from `make datasheet-target` on the typical schematic before sc_core was drawn (least box drift of 22.2 ppm/C at code 17.67). The vb1/vb2 mirror gives σ(I1/I2) = 0.11 % over 20 fixed-seed samples at tt (`make match`). Over 30 fixed-seed mismatch samples at tt the untrimmed output at mid code is 1.22835 V with σ = 0.77 mV (`make spread`, doc/spread.rst), which needs codes 18 to 20 at ±3σ, 11 codes inside the top of the trim range.
 
 ## Layout of sc_core
 
@@ -140,7 +141,7 @@ The project needs ngspice 45 with XSPICE and its Icarus shim (ivlng), Icarus Ver
 
 ## Simulation time
 
-One whole-circuit run, from the reset operating point to the third φ2 sample (the vref bench at tt), takes 30 s of CPU on one thread: `/usr/bin/time -f "%U s user" signoff sim signoff/scbandgap.toml vref --corner tt` printed 29.98 s. The whole of .ci/run took 737 s of wall time on 8 cores in a clean clone (`/usr/bin/time -f "%e s" bash .ci/run`), about 225 whole-circuit runs (about 245 run-lengths with the longer start-up runs), 120 of them in the trim bench (15 samples of eight runs). Each whole-circuit deck runs exactly one transient, because the Icarus co-simulation cannot be restarted in one ngspice process. To keep CI under 30 minutes the trim, drift, line and start-up reference runs read the second φ2 after reset, which lies within about 30 µV of the settled value, the start-up runs end at 30 µs, and the maximum step is 3.1 ns (1.1 ns in the ripple runs).
+One whole-circuit run, from the reset operating point to the third φ2 sample (the vref bench at tt), takes 85 s of CPU on one thread with sc_core extracted: `/usr/bin/time -f "%U s user" signoff sim signoff/scbandgap.toml vref --corner tt` printed 85.33 s (about 56 s with sc_core as its schematic). The clean-clone run of .ci/run on 2ff5783 took more than 56 minutes of wall time on 8 cores, against the 30 minutes aimed at, because every whole-circuit run is about half as long again with the extracted sc_core. Each whole-circuit deck runs exactly one transient, because the Icarus co-simulation cannot be restarted in one ngspice process. The trim, drift, line and start-up reference runs read the second φ2 after reset, which lies within about 30 µV of the settled value, the start-up runs end at 30 µs, and the maximum step is 3.1 ns (1.1 ns in the ripple runs).
 
 ## Open items
 
