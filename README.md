@@ -79,10 +79,10 @@ Every figure below comes from the clean-clone run of .ci/run on revision 2ff5783
 | ota_phase_margin_phi1 (deg) | ≥ 60 | no result | 101.1 | 87.9 | pending at tt |
 | ota_phase_margin_phi2 (deg) | ≥ 60 | no result | 98.6 | 90.2 | pending at tt |
 | cmfb_phase_margin (deg) | ≥ 45 | no result | 88.9 | 89.3 | pending at tt |
-| ve_loop_phase_margin (deg) | ≥ 45 | 61.6 | 67.6 | 54.8 | met |
+| ve_loop_phase_margin (deg) | ≥ 45 | 61.6, run voided | 67.6 | 54.8 | pending at tt |
 | bias_startup (%) | ≤ 1 | 0.0006 | 0.0026 | 0.0005 | met |
 
-The startup_10us row and the verdict of that run had not been printed when this table was written. At tt the loop bench's φ2 operating point does not converge with sc_core extracted, so the OTA's three margins are not measured there (signoff/pending). The model, logic and flow rows are not built yet and stand in signoff/pending.
+The startup_10us row and the verdict of that run had not been printed when this table was written. At tt the loop bench's φ2 operating point does not converge with sc_core extracted, so the OTA's three margins are not measured there and the ngspice error voids the whole run, the ve loop's 61.6 deg included (signoff/pending). The model, logic and flow rows are not built yet and stand in signoff/pending.
 
 The project's own rows, from the same run:
 
