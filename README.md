@@ -82,7 +82,7 @@ Every figure below comes from the clean-clone run of .ci/run on revision 2ff5783
 | ve_loop_phase_margin (deg) | ≥ 45 | 61.6, run voided | 67.6 | 54.8 | pending at tt |
 | bias_startup (%) | ≤ 1 | 0.0006 | 0.0026 | 0.0005 | met |
 
-The startup_10us row and the verdict of that run had not been printed when this table was written. At tt the loop bench's φ2 operating point does not converge with sc_core extracted, so the OTA's three margins are not measured there and the ngspice error voids the whole run, the ve loop's 61.6 deg included (signoff/pending). The model, logic and flow rows are not built yet and stand in signoff/pending.
+startup_10us was met at every corner in that run. That run ended in SIGNOFF FAIL only on the four loop rows at tt, which now stand in signoff/pending, and in SIGNOFF PASS for sc_core. At tt the loop bench's φ2 operating point does not converge with sc_core extracted, so the OTA's three margins are not measured there and the ngspice error voids the whole run, the ve loop's 61.6 deg included (signoff/pending). The model, logic and flow rows are not built yet and stand in signoff/pending.
 
 The project's own rows, from the same run:
 
@@ -141,7 +141,7 @@ The project needs ngspice 45 with XSPICE and its Icarus shim (ivlng), Icarus Ver
 
 ## Simulation time
 
-One whole-circuit run, from the reset operating point to the third φ2 sample (the vref bench at tt), takes 85 s of CPU on one thread with sc_core extracted: `/usr/bin/time -f "%U s user" signoff sim signoff/scbandgap.toml vref --corner tt` printed 85.33 s (about 56 s with sc_core as its schematic). The clean-clone run of .ci/run on 2ff5783 took more than 56 minutes of wall time on 8 cores, against the 30 minutes aimed at, because every whole-circuit run is about half as long again with the extracted sc_core. Each whole-circuit deck runs exactly one transient, because the Icarus co-simulation cannot be restarted in one ngspice process. The trim, drift, line and start-up reference runs read the second φ2 after reset, which lies within about 30 µV of the settled value, the start-up runs end at 30 µs, and the maximum step is 3.1 ns (1.1 ns in the ripple runs).
+One whole-circuit run, from the reset operating point to the third φ2 sample (the vref bench at tt), takes 85 s of CPU on one thread with sc_core extracted: `/usr/bin/time -f "%U s user" signoff sim signoff/scbandgap.toml vref --corner tt` printed 85.33 s (about 56 s with sc_core as its schematic). The clean-clone run of .ci/run on 2ff5783 took 3995 s (67 minutes) of wall time on 8 cores (`/usr/bin/time -f "%e s wall" bash .ci/run`), against the 30 minutes aimed at, because every whole-circuit run is about half as long again with the extracted sc_core. Each whole-circuit deck runs exactly one transient, because the Icarus co-simulation cannot be restarted in one ngspice process. The trim, drift, line and start-up reference runs read the second φ2 after reset, which lies within about 30 µV of the settled value, the start-up runs end at 30 µs, and the maximum step is 3.1 ns (1.1 ns in the ripple runs).
 
 ## Open items
 
