@@ -4,14 +4,13 @@ Usage: ripple_isolation.py [--design before,now,dir:PATH] [--phase fall_10ns,ris
 """
 
 import argparse
-import math
 import re
 import subprocess
 import sys
 from functools import partial
 from pathlib import Path
 
-from whole import ROOT, SimulationError, deck, figures, main, small_reversal
+from whole import ROOT, SimulationError, deck, main, run_text
 from ripple import EDGES, RIPPLE_V, check_open, ripple_delay, run_parallel
 
 # the design as committed before the driver rail, rebuilt from git without touching the tree
@@ -137,27 +136,6 @@ def isolation_deck(corner, top, netlist, group, params):
     head = [re.sub(r"^\.include .*", f".include {netlist}", line)
             if line.strip() == f".include {corner.netlist}" else line for line in text[:start]]
     return "\n".join(head + clean_top(top, group) + text[end + 1:]) + "\n"
-
-
-def run_text(corner, name, text, need):
-    """Run a finished deck in the corner's folder, with the checks of whole.run."""
-    path = corner.folder / f"{name}.sp"
-    path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder,
-                          capture_output=True, text=True)
-    (corner.folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exited with {done.returncode}, see {name}.log")
-    errors = [line for line in (done.stdout + done.stderr).splitlines()
-              if re.search(r"^\s*Error\b|aborted|Timestep too small", line)
-              and not small_reversal(line)]
-    if errors:
-        raise SimulationError(f"{name}: ngspice reported an error ({errors[0].strip()}), see {name}.log")
-    found = figures(done.stdout)
-    missing = [key for key in need if key not in found or not math.isfinite(found[key])]
-    if missing:
-        raise SimulationError(f"{name}: no {', '.join(missing)} in the output, see {name}.log")
-    return found
 
 
 def parse(argv):

@@ -106,8 +106,13 @@ def figures(text):
 
 def run(corner, name, template, need, **settings):
     """Run one deck in the corner's folder and return the figures it printed."""
+    return run_text(corner, name, deck(corner, template, **settings), need)
+
+
+def run_text(corner, name, text, need):
+    """Run a finished deck in the corner's folder and return the figures it printed."""
     path = corner.folder / f"{name}.sp"
-    path.write_text(deck(corner, template, **settings))
+    path.write_text(text)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder,
                           capture_output=True, text=True)
     (corner.folder / f"{name}.log").write_text(done.stdout + done.stderr)
