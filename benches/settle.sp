@@ -1,5 +1,9 @@
 settle: error 800 ns after the third phi2 rises, against the end of the same phi2 held by stopping clk
 
+* KLU solves the whole circuit's matrix in about 0.7 of Sparse's time, with the same output to
+* 1 uV (vref at tt: 46 s against 65 s of CPU, 1.228227 V both). Only .noise needs Sparse.
+.option klu
+
 .param code=16
 .include spice/scbandgap.spice
 .include benches/macro.inc

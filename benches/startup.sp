@@ -1,5 +1,9 @@
 startup: phi2 samples to 30 us after vdd ramps from 0 V, reset released as vdd passes 3.0 V
 
+* KLU solves the whole circuit's matrix in about 0.7 of Sparse's time, with the same output to
+* 1 uV (vref at tt: 46 s against 65 s of CPU, 1.228227 V both). Only .noise needs Sparse.
+.option klu
+
 .param code=16
 .param ramp=1u
 .param t_release={ramp*3.0/vdd}

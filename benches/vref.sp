@@ -1,5 +1,9 @@
 vref: differential output at the end of a phi2 and the mean supply current since the first, trim code from param code
 
+* KLU solves the whole circuit's matrix in about 0.7 of Sparse's time, with the same output to
+* 1 uV (vref at tt: 46 s against 65 s of CPU, 1.228227 V both). Only .noise needs Sparse.
+.option klu
+
 .param code=16
 * the function rows take the third phi2 after reset; a command bench may take the second
 .param sample=3
