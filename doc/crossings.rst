@@ -64,19 +64,19 @@ Results
      - 84.2
    * - fd_ota, φ1 phase margin (deg)
      - ≥ 60
-     - no result
+     - 91.5
      - 92.6
      - 96.7
      - 91.0
    * - fd_ota, φ2 phase margin (deg)
      - ≥ 60
-     - no result
+     - 91.9
      - 92.8
      - 96.1
      - 91.5
    * - fd_ota, common-mode phase margin (deg)
      - ≥ 45
-     - no result
+     - 88.3
      - 89.5
      - 88.5
      - 89.4
@@ -126,8 +126,8 @@ Results
 Open cases
 ----------
 
-Two cases are not met, and both stand in signoff/pending.
+One case is not met, and it stands in signoff/pending.
 
 The OTA's open-loop gain at ff, 125 C and 3.0 V is 79.7 dB against the 80 dB that the settling budget takes for a finite-gain error under 1 mV (benches/ota_gain.sp). The margin of the cascodes there is the one described in the failure note "Cascodes in triode at ff, 125 C and 3.0 V". The error that the gain leaves is common to the trim, so it is trimmed out at 27 C, and the drift rows at ff_hot include it.
 
-At ss_cold_hv the loop bench stops after the ve loop, because the operating point of the OTA's φ2 case does not converge (ngspice's gmin and source stepping both fail, with the extracted sc_core). The OTA's phase margins at that crossing are therefore not known. The same bench converges at the three sign-off corners and the three other crossings.
+In the run on revision 2ff5783 the loop bench stopped at ss_cold_hv after the ve loop, because the OTA's φ2 operating point did not converge in the one deck that held both loops. The bench now runs them as two decks (failure note "Loop bench operating point with sc_core extracted"), and the OTA's figures at ss_cold_hv in the table come from `signoff sim design/crossings.toml loop --corner ss_cold_hv` on that version.
