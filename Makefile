@@ -28,8 +28,12 @@ $(VENV)/installed: requirements.txt
 pytest: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
+# the configurations run side by side, each report printed whole once it ends
 signoff: rtl layout
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	$(MAKE) --no-print-directory -k -j $(words $(CONFIGS)) --output-sync=target $(CONFIGS:signoff/%.toml=signoff-%)
+
+signoff-%: rtl layout
+	signoff run signoff/$*.toml
 
 # rewrites trim/datasheet.toml from the typical design
 datasheet-target: rtl

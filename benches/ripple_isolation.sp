@@ -1,5 +1,9 @@
 ripple isolation: ripple on vdd with some blocks on a clean supply, output and diode nodes at the adc switch opening
 
+* KLU solves the whole circuit's matrix in about 0.7 of Sparse's time, with the same output to
+* 1 uV (vref at tt: 46 s against 65 s of CPU, 1.228227 V both). Only .noise needs Sparse.
+.option klu
+
 .param code=16
 .param ripple_amp=0.1
 .param ripple_delay=0

@@ -80,7 +80,7 @@ The plan was reviewed once before any design work, by reading the specification,
    * - T2
      - The loop bench carried its own copy of sc_core's capacitors and switches, so the phase margins would never see the drawn array.
      - medium
-     - The loop bench instantiates sc_core, which is the extracted netlist once sc_core has its layout.
+     - The loop bench instantiates sc_core, which is the extracted netlist once sc_core has its layout. Its ve loop and OTA loops run as two decks (benches/loop_ve.sp and benches/loop_ota.sp), because in one matrix the OTA's φ2 operating point did not converge with sc_core extracted.
      - ota_phase_margin_phi1, ota_phase_margin_phi2, cmfb_phase_margin and ve_loop_phase_margin with sc_core extracted.
    * - T3
      - The production trim ended with a traceback and exit status 1, the status of a failing part, when the measurement command could not start or the datasheet file was missing or garbled, so a tester would bin a good part.
