@@ -29,7 +29,8 @@ GROUPS = {
     "drivers": [],
     "wells": [],
 }
-PHASES = ["fall_10ns", "rise_10ns"]
+# the worst phase of the 20-phase sweep at tt, and the two phases of the first runs
+PHASES = ["fall_20ns", "fall_10ns", "rise_10ns"]
 
 
 def instances(top):
