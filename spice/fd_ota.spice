@@ -12,17 +12,17 @@ Xcmfb vdd vss outp outn cmc vcm ibias p1 p1b p2 p2b fd_ota_cmfb
 XMbias_in ibias ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ 4 uA in, also the cmfb reference
 XMleg_a vbp ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XMref_src ref_a vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ 1/20 of a folding source
-XMref_cas vbp vcp ref_a ref_a sky130_fd_pr__pfet_g5v0d10v5 w=32 l=3 as=9.28 ad=9.28 ps=64.58 pd=64.58 $ 1/10 of a cascode, in its own well like them
+XMref_cas vbp vcp ref_a ref_a sky130_fd_pr__pfet_g5v0d10v5 w=48 l=3 as=13.92 ad=13.92 ps=96.58 pd=96.58 $ 1/10 of a cascode, in its own well like them
 XMleg_b vcp ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XMdiode_cp vcp vcp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ leaves the cascodes 80 dB of gain at ff, 125 C, 3.0 V
+XMdiode_cp vcp vcp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ the best split of the 0.87 V above the high output at ff, 125 C, 3.0 V
 XMleg_c_src ref_c vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 as=4.64 ad=4.64 ps=32.58 pd=32.58
-XMleg_c_cas vcn vcp ref_c ref_c sky130_fd_pr__pfet_g5v0d10v5 w=32 l=3 as=9.28 ad=9.28 ps=64.58 pd=64.58
+XMleg_c_cas vcn vcp ref_c ref_c sky130_fd_pr__pfet_g5v0d10v5 w=48 l=3 as=13.92 ad=13.92 ps=96.58 pd=96.58
 XMdiode_cn vcn vcn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=5 as=0.464 ad=0.464 ps=3.78 pd=3.78 $ sets 0.25 to 0.5 V across the sinks
 
 * pmos bias lines bypassed to vdd, 1 pF units with their bottom plates on vdd
-XCbypass_vbp_1 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 2 pF, with the source gates 55 times the line's 0.12 pF to vss
+XCbypass_vbp_1 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 2 pF, with the source gates 50 times the line's 0.13 pF to vss
 XCbypass_vbp_2 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-XCbypass_vcp_1 vcp vdd sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 4 pF, 10 times the line's 0.4 pF to vss
+XCbypass_vcp_1 vcp vdd sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 4 pF, 7 times the line's 0.6 pF to vss
 XCbypass_vcp_2 vcp vdd sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 XCbypass_vcp_3 vcp vdd sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 XCbypass_vcp_4 vcp vdd sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
@@ -37,12 +37,12 @@ XMin_n fold_p inn tail vss sky130_fd_pr__nfet_g5v0d10v5 w=192 l=1 nf=8 as=34.8 a
 * current at ss, which loads the outputs directly and takes the gain below 60 dB.
 XMsrc_p fold_p vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=320 l=4 nf=8 as=58 ad=46.4 ps=402.9 pd=322.3 $ 80 uA, long for output resistance
 XMsrc_n fold_n vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=320 l=4 nf=8 as=58 ad=46.4 ps=402.9 pd=322.3 $ 80 uA, long for output resistance
-XMcas_p outp vcp fold_p fold_p sky130_fd_pr__pfet_g5v0d10v5 w=320 l=3 nf=8 as=58 ad=46.4 ps=402.9 pd=322.3 $ 40 uA branch sets the slew, wide for headroom at ff 3.0 V
-XMcas_n outn vcp fold_n fold_n sky130_fd_pr__pfet_g5v0d10v5 w=320 l=3 nf=8 as=58 ad=46.4 ps=402.9 pd=322.3 $ own well, so vdd has no drain junction on the output
+XMcas_p outp vcp fold_p fold_p sky130_fd_pr__pfet_g5v0d10v5 w=480 l=3 nf=12 as=81.2 ad=69.6 ps=564.1 pd=483.5 $ 40 uA branch sets the slew, wide for headroom at ff 3.0 V
+XMcas_n outn vcp fold_n fold_n sky130_fd_pr__pfet_g5v0d10v5 w=480 l=3 nf=12 as=81.2 ad=69.6 ps=564.1 pd=483.5 $ own well, so vdd has no drain junction on the output
 
 * cascoded sinks, gates driven by the common-mode feedback
-XMncas_p outp vcn sink_p vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 nf=4 as=17.4 ad=11.6 ps=121.7 pd=81.16
-XMncas_n outn vcn sink_n vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 nf=4 as=17.4 ad=11.6 ps=121.7 pd=81.16
+XMncas_p outp vcn sink_p vss sky130_fd_pr__nfet_g5v0d10v5 w=160 l=2 nf=8 as=29 ad=23.2 ps=202.9 pd=162.3 $ long for output resistance
+XMncas_n outn vcn sink_n vss sky130_fd_pr__nfet_g5v0d10v5 w=160 l=2 nf=8 as=29 ad=23.2 ps=202.9 pd=162.3 $ long for output resistance
 XMsink_p sink_p cmc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=2 nf=4 as=17.4 ad=11.6 ps=121.7 pd=81.16 $ 40 uA, matches the 4 uA diode
 XMsink_n sink_n cmc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=2 nf=4 as=17.4 ad=11.6 ps=121.7 pd=81.16 $ 40 uA, matches the 4 uA diode
 
