@@ -19,13 +19,11 @@ XMleg_c_src ref_c vbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 as=4.64 ad=4
 XMleg_c_cas vcn vcp ref_c ref_c sky130_fd_pr__pfet_g5v0d10v5 w=48 l=3 as=13.92 ad=13.92 ps=96.58 pd=96.58
 XMdiode_cn vcn vcn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=5 as=0.464 ad=0.464 ps=3.78 pd=3.78 $ sets 0.25 to 0.5 V across the sinks
 
-* pmos bias lines bypassed to vdd, 1 pF units with their bottom plates on vdd
+* folding-source bias bypassed to vdd, 1 pF units with their bottom plates on vdd
+* The cascode line vcp stays on its diode. Bypassed with 4 pF, it carried every supply edge through
+* the cascodes' gate-drain capacitance onto the outputs, 1.7 mV when an edge met the sampling instant.
 XCbypass_vbp_1 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 2 pF, with the source gates 50 times the line's 0.13 pF to vss
 XCbypass_vbp_2 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-XCbypass_vcp_1 vcp vdd sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 4 pF, 7 times the line's 0.6 pF to vss
-XCbypass_vcp_2 vcp vdd sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-XCbypass_vcp_3 vcp vdd sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-XCbypass_vcp_4 vcp vdd sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * input pair and tail
 XMtail tail ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=160 l=2 nf=8 as=29 ad=23.2 ps=202.9 pd=162.3 $ 80 uA
