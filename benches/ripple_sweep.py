@@ -1,4 +1,8 @@
-"""ripple_sweep: trimmed shift of the sampled output at 20 ripple phases 5 ns apart, against the bench's grid."""
+"""ripple_sweep: trimmed shift of the sampled output at 20 ripple phases 5 ns apart, against the bench's grid.
+
+Each edge is also swept 0.5 ns apart from 2 ns before to 1.5 ns after it, where the shift can peak
+within a nanosecond when the edge meets the sampling instant.
+"""
 
 from functools import partial
 
@@ -9,6 +13,8 @@ from ripple import (AFTER_EDGE, EDGES, PERIOD, RIPPLE_V, check_open, phase_name,
 
 STEP = 5e-9
 STEPS = 20
+FINE_STEP = 0.5e-9
+FINE = range(-4, 4)
 
 
 def rise_offset(edge, after):
@@ -25,6 +31,8 @@ def bench(corner):
 
     # every phase as the time after a rising edge, the sweep's first and then the grid's own
     sweep = [round(index * STEP, 12) for index in range(STEPS)]
+    sweep += sorted({round(rise_offset(edge, index * FINE_STEP), 12)
+                     for edge in EDGES for index in FINE} - set(sweep))
     grid = {round(rise_offset(edge, after), 12): phase_name(edge, after)
             for edge in EDGES for after in AFTER_EDGE}
     offsets = sweep + [offset for offset in grid if offset not in sweep]
