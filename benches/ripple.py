@@ -1,4 +1,4 @@
-"""ripple: trimmed, worst shift of the sampled output over eight ripple phases."""
+"""ripple: trimmed, worst shift of the sampled output over ten ripple phases."""
 
 from concurrent.futures import ThreadPoolExecutor
 from functools import partial
@@ -10,8 +10,8 @@ RIPPLE_V = 0.1
 PERIOD = 100e-9
 # midpoints of the rising and falling edges after the pulse delay
 EDGES = {"rise": 0.5e-9, "fall": 50.5e-9}
-# the switch opens this long after a ripple edge
-AFTER_EDGE = [2e-9, 5e-9, 10e-9, 25e-9]
+# the switch opens this long after a ripple edge; 20 ns is the worst phase of the sweep at tt
+AFTER_EDGE = [2e-9, 5e-9, 10e-9, 20e-9, 25e-9]
 # Phase runs share nothing but the corner's folder, and each writes a deck and log of its own
 # name there, so up to three run at once. Results are taken in the order of the grid.
 PARALLEL = 3

@@ -1,7 +1,7 @@
 Crossings of the operating ranges
 =================================
 
-Each block's shortest bench was run once at the crossings of the specification's ranges that the three sign-off corners do not reach, by `make crossings` (`signoff sim design/crossings.toml` with the benches bias, loop, ota_gain, level_shifter, switch and rails at the four corners below). The run used revision 2ff5783, with every block as its schematic except sc_core, which was extracted from its layout. The crossings are not part of CI.
+Each block's shortest bench was run once at the crossings of the specification's ranges that the three sign-off corners do not reach, by `make crossings` (`signoff sim design/crossings.toml` with the benches bias, loop, ota_gain, level_shifter, switch and rails at the four corners below). The run used revision d9fa4d1, with every block as its schematic except sc_core, which was extracted from its layout. The crossings are not part of CI.
 
 .. list-table::
    :header-rows: 1
@@ -58,28 +58,28 @@ Results
      - 17.72
    * - fd_ota, DC gain at the φ2 output levels (dB)
      - ≥ 80
-     - 85.7
-     - 79.7
-     - 85.8
-     - 84.2
+     - 88.9
+     - 82.1
+     - 89.2
+     - 86.8
    * - fd_ota, φ1 phase margin (deg)
      - ≥ 60
-     - 91.5
-     - 92.6
-     - 96.7
-     - 91.0
+     - 89.0
+     - 89.5
+     - 92.9
+     - 88.7
    * - fd_ota, φ2 phase margin (deg)
      - ≥ 60
-     - 91.9
-     - 92.8
-     - 96.1
-     - 91.5
+     - 90.8
+     - 91.7
+     - 94.9
+     - 90.5
    * - fd_ota, common-mode phase margin (deg)
      - ≥ 45
+     - 86.8
      - 88.3
-     - 89.5
-     - 88.5
-     - 89.4
+     - 87.3
+     - 87.8
    * - vbe_gen, ve loop phase margin (deg)
      - ≥ 45
      - 65.1
@@ -126,8 +126,4 @@ Results
 Open cases
 ----------
 
-One case is not met, and it stands in signoff/pending.
-
-The OTA's open-loop gain at ff, 125 C and 3.0 V is 79.7 dB against the 80 dB that the settling budget takes for a finite-gain error under 1 mV (benches/ota_gain.sp). The margin of the cascodes there is the one described in the failure note "Cascodes in triode at ff, 125 C and 3.0 V". The error that the gain leaves is common to the trim, so it is trimmed out at 27 C, and the drift rows at ff_hot include it.
-
-In the run on revision 2ff5783 the loop bench stopped at ss_cold_hv after the ve loop, because the OTA's φ2 operating point did not converge in the one deck that held both loops. The bench now runs them as two decks (failure note "Loop bench operating point with sc_core extracted"), and the OTA's figures at ss_cold_hv in the table come from `signoff sim design/crossings.toml loop --corner ss_cold_hv` on that version.
+Every figure is within its bound. In the run on revision 2ff5783 the OTA's gain at ff_hot_lv was 79.7 dB, and it is now 82.1 dB with wider PMOS cascodes and longer NMOS cascodes (failure note "Cascodes in triode at ff, 125 C and 3.0 V"). In that run the loop bench also stopped at ss_cold_hv, because the OTA's φ2 operating point did not converge in the one deck that held both loops. The bench now runs them as two decks (failure note "Loop bench operating point with sc_core extracted").

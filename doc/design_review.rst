@@ -70,12 +70,12 @@ The plan was reviewed once before any design work, by reading the specification,
    * - S3
      - Four ripple phases 25 ns apart, all at one position of the ripple against the sampling edge, miss a disturbance that peaks a few ns after a supply edge.
      - medium
-     - The ripple bench places a rising and a falling ripple edge 2, 5, 10 and 25 ns before the instant the ADC's switch opens, in eight runs against one without ripple, and reports the largest shift.
+     - The ripple bench places a rising and a falling ripple edge 2, 5, 10, 20 and 25 ns before the instant the ADC's switch opens, in ten runs against one without ripple, and reports the largest shift.
      - supply_ripple at every corner.
    * - T1
      - Under ripple the output at the sampling instant follows vb1 − vb2 times 2Ct/Cf, about 10.5. Each supply edge kicked vb1 (32 PNP units) by 5.5 mV and vb2 (256 units) by 3 mV at tt, because the two nodes have different capacitance, and the output moved 4.1 mV.
      - high
-     - vb1, vb2 and ve present equal impedance to a common disturbance through MIM capacitance. The sc_core level shifters run from vdrv, a filtered driver rail of supply_filter, and the OTA's PMOS bias lines are bypassed to vdd.
+     - vb1, vb2 and ve present equal impedance to a common disturbance through MIM capacitance. The sc_core level shifters run from vdrv, a filtered driver rail of supply_filter, and the OTA's folding-source bias line is bypassed to vdd. The cascode bias line is not, because bypassed it carried each supply edge onto the outputs (failure note "Output shift under supply ripple").
      - supply_ripple at every corner; the isolation runs of the failure note "Output shift under supply ripple" (make ripple-isolation).
    * - T2
      - The loop bench carried its own copy of sc_core's capacitors and switches, so the phase margins would never see the drawn array.
@@ -95,7 +95,7 @@ The plan was reviewed once before any design work, by reading the specification,
    * - T5
      - The eight-phase ripple grid (2, 5, 10 and 25 ns after each edge) can miss a peak that a design change moves between grid points, by up to half at a 20 ns decay.
      - medium
-     - A 20-phase sweep at tt, 5 ns apart, after the change shows whether the grid holds the worst phase.
+     - A 20-phase sweep at tt, 5 ns apart and 0.5 ns apart within 2 ns of each edge, after the change put the worst phase 20 ns after a falling edge (1.10 mV, against 1.07 mV on the grid), so the grid gained 20 ns after each edge.
      - make ripple-sweep, recorded in the failure note "Output shift under supply ripple".
    * - T6
      - sc_core held the 500 kΩ res_high_po of its well filter, so a layout of MIM and MOS devices only would fail LVS, and tying the wells to vdd to pass it would remove the filter.

@@ -5,53 +5,105 @@ With a 100 mV, 10 MHz square ripple on vdd, the trimmed output moved by up to 6.
 
 The cause is the unequal impedance of the diode nodes. During φ2 the output follows vb1 − vb2 through the closed loop with a gain of about Ct/Cf, and the charge held at the end of φ1 adds the same difference once more. Every supply edge kicks vb1, vb2 and ve by a common disturbance (the ptat_bias current sources, the switch gates and the OTA's input common mode, through Ct). Q2's emitter junction is 224 pnp units larger than Q1's, so vb2 carries about 3.2 pF more than vb1, and the two nodes take the same kick with different amplitude and decay. The difference lands on the output. The switch gates, driven to vdd by the level shifters, were the largest injection.
 
-Two changes were made. The level shifters that drive sc_core run from vdrv, a rail taken from vdd through 5.6 kΩ of res_high_po and held by 29 pF of MIM capacitance (supply_filter), with a corner near 1 MHz. A MIM capacitor of 3.2 pF across Q1's junction, from vb1 to ve, gives vb1 and vb2 equal impedance. It is sized from the junction difference, which is 3.23, 3.35 and 3.03 pF at tt, ss_cold and ff_hot (schematic, a single-unit .ac run at each leg's current density, not kept), so it tracks the corners within 5 %. It goes to ve and not to vss, because the junction's other plate is the base. The same 3.2 pF from vb1 to vss overshot (+0.80 and −1.20 mV at the two phases below) and left a swing of 1.30 mV in vb1 − vb2, against 36 µV with the capacitor to ve. The bypass of the OTA's PMOS bias lines to vdd was not made, because the row is met without it.
+Two changes were made. The level shifters that drive sc_core run from vdrv, a rail taken from vdd through 5.6 kΩ of res_high_po and held by 29 pF of MIM capacitance (supply_filter), with a corner near 1 MHz. A MIM capacitor of 3.2 pF across Q1's junction, from vb1 to ve, gives vb1 and vb2 equal impedance. It is sized from the junction difference, which is 3.23, 3.35 and 3.03 pF at tt, ss_cold and ff_hot (schematic, a single-unit .ac run at each leg's current density, not kept), so it tracks the corners within 5 %. It goes to ve and not to vss, because the junction's other plate is the base. The same 3.2 pF from vb1 to vss overshot (+0.80 and −1.20 mV at the two phases below) and left a swing of 1.30 mV in vb1 − vb2, against 36 µV with the capacitor to ve. Later the OTA's folding-source bias line (vbp) was bypassed to vdd with 2 pF of MIM capacitance. The cascode bias line (vcp) was bypassed with 4 pF as well at first, but the sweep below showed that it carried each supply edge through the cascodes' gate-drain capacitance straight onto the outputs, so it was taken out again.
 
 Isolation runs
 --------------
 
-``make ripple-isolation`` runs the design as committed at revision de9d3f1, rebuilt from git, and the present design at tt, mid code, with the ripple's falling or rising edge 10 ns before the ADC switch opens. Each run puts one group of blocks on a clean supply while the rest sees the ripple. For the present design the drivers and wells groups feed their branch of supply_filter from the clean supply. The figures are output shifts in mV (schematic).
+``make ripple-isolation`` runs the design as committed at revision de9d3f1, rebuilt from git, and the present design at tt, mid code, with the ripple's falling edge 20 ns or 10 ns, or its rising edge 10 ns, before the ADC switch opens. Falling 20 ns is the worst phase of the sweep below. Each run puts one group of blocks on a clean supply while the rest sees the ripple. For the present design the drivers and wells groups feed their branch of supply_filter from the clean supply. The figures are output shifts in mV (schematic of every block, with sc_core as its capacitance-only extraction in the present design, and KLU as ngspice's solver).
+
+The first table is the design before the driver rail, from `make ripple-isolation` on revision fb13b34. The earlier runs of this design with ngspice's Sparse solver gave −4.02 and +3.09 mV where the table gives −3.94 and +3.13 mV, and the runs of the middle design (first-cut vdrv filter of 12 kΩ and 13 pF, without the diode-node capacitor) are not kept.
 
 .. list-table::
    :header-rows: 1
 
    * - group on a clean supply
-     - before, falling
-     - before, rising
-     - vdrv 12 kΩ, 13 pF, falling
-     - vdrv 12 kΩ, 13 pF, rising
+     - falling 20 ns
+     - falling 10 ns
+     - rising 10 ns
    * - none
-     - −4.02
-     - +3.09
-     - −2.67
-     - +2.16
+     - −2.47
+     - −3.94
+     - +3.13
    * - ptat_bias and vbe_gen
-     - −3.05
-     - +2.45
-     - −1.86
-     - +1.47
+     - −2.24
+     - −3.06
+     - +2.46
    * - vcm_gen
-     - −3.78
-     - +3.11
-     - −2.46
-     - +2.16
+     - −2.24
+     - −3.76
+     - +3.12
    * - fd_ota
-     - −2.30
-     - +1.77
-     - −1.06
-     - +0.71
+     - −0.89
+     - −2.28
+     - +1.72
    * - level shifters or vdrv
-     - −2.70
-     - +2.17
-     - −2.66
-     - +2.14
+     - −1.86
+     - −2.72
+     - +2.18
    * - switch wells
-     - −3.99
-     - +3.14
-     - −2.66
-     - +2.17
+     - −2.41
+     - −4.01
+     - +3.12
 
-The runs of the middle design (first-cut vdrv filter of 12 kΩ and 13 pF) were made with the working copy before the diode-node capacitor and are not kept. With the capacitor added and the vdrv filter still at its first cut, scratch copies of the design gave −0.72 and +0.45 mV at the two phases, against +0.80 and −1.20 mV with the capacitor to vss and −1.77 and +1.34 mV with 1.2 pF to ve (not kept).
+The second table is the present design before and after the bypass of vbp, from `make ripple-isolation` on revisions fb13b34 and d9fa4d1. Between the two, the OTA's cascodes were also widened for its gain at ff, 125 C and 3.0 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group on a clean supply
+     - no bypass, falling 20 ns
+     - no bypass, falling 10 ns
+     - no bypass, rising 10 ns
+     - vbp bypassed, falling 20 ns
+     - vbp bypassed, falling 10 ns
+     - vbp bypassed, rising 10 ns
+   * - none
+     - −0.96
+     - −0.68
+     - +0.37
+     - −1.09
+     - −0.50
+     - +0.29
+   * - ptat_bias and vbe_gen
+     - −0.85
+     - −0.48
+     - +0.20
+     - −0.95
+     - −0.46
+     - +0.22
+   * - vcm_gen
+     - −0.80
+     - −0.51
+     - +0.39
+     - −0.87
+     - −0.43
+     - +0.35
+   * - fd_ota
+     - −0.26
+     - −0.19
+     - +0.00
+     - −0.24
+     - −0.17
+     - −0.05
+   * - level shifters or vdrv
+     - −0.94
+     - −0.67
+     - +0.38
+     - −1.08
+     - −0.59
+     - +0.29
+   * - switch wells
+     - −0.94
+     - −0.59
+     - +0.36
+     - −1.08
+     - −0.51
+     - +0.30
+
+The bypass takes 0.1 to 0.2 mV off the 10 ns phases and adds 0.13 mV at the worst phase, so it does not lower the row. What remains comes through the OTA's own supply: with fd_ota on a clean supply the shift at the worst phase is −0.24 mV against −1.09 mV. With vbp held to vdd, that path runs through the cascode line vcp, the NMOS bias lines and the OTA's common-mode feedback, which are not bypassed.
+
+With vcp bypassed by 4 pF as well, a scratch script that ran the ripple deck at phases 0.5 ns apart around each edge (revision ab31fbf, not kept) gave +1.47 mV with the rising edge at the sampling instant and −1.73 mV with the falling edge 1 ns after it, against +0.02 and +0.02 mV with vbp bypassed alone. Away from the edges the two designs were within 0.7 mV of each other. The shift then peaked within a nanosecond, narrower than the sweep's 5 ns, which is why the sweep now also steps 0.5 ns within 2 ns of each edge.
 
 Driver rail
 -----------
@@ -87,7 +139,7 @@ The first cut of 12 kΩ and 13 pF drooped by 59 mV at tt, and 7.5 kΩ with 22 pF
 Ripple bench
 ------------
 
-``signoff sim signoff/scbandgap.toml ripple --corner C`` gives the worst shift over eight phases, in mV. The last row simulates sc_core as its capacitance-only extraction and the other blocks as schematics, the rows above it the schematic throughout.
+``signoff sim signoff/scbandgap.toml ripple --corner C`` gives the worst shift over the grid's phases, in mV (eight phases in the rows below, ten since the sweep). The last row simulates sc_core as its capacitance-only extraction and the other blocks as schematics, the rows above it the schematic throughout.
 
 .. list-table::
    :header-rows: 1
@@ -109,4 +161,33 @@ Ripple bench
      - 0.82
      - 1.09
 
-At tt the worst phase is 25 ns after a falling edge (−0.99 mV), the last point of the grid on that edge. The 20-phase sweep of ``make ripple-sweep`` (shifts 5 ns apart against the grid) has not been run on this design yet, so it is still open whether the grid holds the worst phase. The isolation runs of the present design have not been repeated either.
+Phase sweep
+-----------
+
+``make ripple-sweep`` runs the ripple deck at tt with the trimmed code at 20 phases 5 ns apart, at 0.5 ns steps from 2 ns before to 1.5 ns after each edge, and at the grid's own phases. Phases are given as the time from a rising edge to the switch opening, so 50 ns and more put the falling edge first. The shifts in mV (sc_core extracted, every other block as its schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - design
+     - worst of the sweep
+     - its phase
+     - worst of the grid
+     - its phase
+   * - no bypass (revision 5a61a6d)
+     - 1.01
+     - 20 ns after the falling edge
+     - 0.97
+     - falling 25 ns
+   * - vbp and vcp bypassed (revision ab31fbf, 5 ns steps only)
+     - 1.47
+     - rising edge at the switch opening
+     - 0.93
+     - falling 10 ns
+   * - vbp bypassed (revision d9fa4d1)
+     - 1.10
+     - 20 ns after the falling edge
+     - 1.07
+     - falling 25 ns
+
+In the present design the shift is flat within 0.15 mV from 15 to 45 ns after the falling edge, so the grid's 25 ns reads 3 % below the worst. The ripple bench's grid now also holds 20 ns after each edge, ten phases in all.
