@@ -1,6 +1,7 @@
 """startup: trimmed, time from vdd reaching 3.0 V until every phi2 sample stays within 1 mV."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 from whole import SimulationError, main, run, trimmed_code
 from measures import settle_time
@@ -14,18 +15,26 @@ RAMPS = {"1us": 1e-6, "10us": 10e-6}
 def bench(corner):
     code = trimmed_code(corner).code
 
-    # the settled value comes from a separate run that must be in its working state
+    # The settled value comes from a separate run that must be in its working state. It and the
+    # two ramps, the bench's longest runs, run side by side.
+    def ramp_run(label):
+        return run(corner, f"startup_{label}", "benches/startup.sp", ["t_release_s"],
+                   params={"code": code, "ramp": f"{RAMPS[label]:g}"})
+
+    with ThreadPoolExecutor(max_workers=1 + len(RAMPS)) as pool:
+        pending_reference = pool.submit(run, corner, "startup_reference", "benches/vref.sp", ["vout"],
+                                        params={"code": code, "sample": 2})
+        pending_ramps = [pool.submit(ramp_run, label) for label in RAMPS]
+        reference = pending_reference.result()["vout"]
+        runs = [job.result() for job in pending_ramps]
+
     target = production.Datasheet.load().target_v
-    reference = run(corner, "startup_reference", "benches/vref.sp", ["vout"],
-                    params={"code": code, "sample": 2})["vout"]
     if abs(reference / target - 1) > 0.02:
         raise SimulationError(f"reference run gives {reference:.4f} V, not near the "
                               f"{target:.4f} V target, so it is not in its working state")
     yield "reference_v", reference
 
-    for label, ramp in RAMPS.items():
-        found = run(corner, f"startup_{label}", "benches/startup.sp", ["t_release_s"],
-                    params={"code": code, "ramp": f"{ramp:g}"})
+    for (label, ramp), found in zip(RAMPS.items(), runs):
         times = [value for name, value in found["lines"] if name == "sample_t_s"]
         values = [value for name, value in found["lines"] if name == "sample_v_v"]
         if len(times) < 5:
