@@ -1,7 +1,7 @@
 """loop: phase margins of the ota (phi1, phi2, common mode) and of the ve loop, at mid code.
 
 The two decks run as two ngspice processes side by side. In one matrix the phi2 operating point
-of the ota copies did not converge with sc_core extracted, and the run took fifteen times as long.
+of the ota copies did not converge with sc_core extracted, and the run took 15 minutes at tt.
 Each deck's figures are printed as it gives them; a deck that fails makes the bench fail.
 """
 

@@ -1,7 +1,7 @@
 startup: phi2 samples to 30 us after vdd ramps from 0 V, reset released as vdd passes 3.0 V
 
-* KLU solves the whole circuit's matrix in about 0.7 of Sparse's time, with the same output to
-* 1 uV (vref at tt: 46 s against 65 s of CPU, 1.228227 V both). Only .noise needs Sparse.
+* KLU takes about a tenth off the run against Sparse 1.3, with the same output to 1 uV (vref at
+* tt, back to back: 81.1 s against 91.5 s of analysis, 1.228227 V both). Only .noise needs Sparse.
 .option klu
 
 .param code=16

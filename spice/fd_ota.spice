@@ -39,8 +39,8 @@ XMcas_p outp vcp fold_p fold_p sky130_fd_pr__pfet_g5v0d10v5 w=480 l=3 nf=12 as=8
 XMcas_n outn vcp fold_n fold_n sky130_fd_pr__pfet_g5v0d10v5 w=480 l=3 nf=12 as=81.2 ad=69.6 ps=564.1 pd=483.5 $ own well, so vdd has no drain junction on the output
 
 * cascoded sinks, gates driven by the common-mode feedback
-XMncas_p outp vcn sink_p vss sky130_fd_pr__nfet_g5v0d10v5 w=160 l=2 nf=8 as=29 ad=23.2 ps=202.9 pd=162.3 $ long for output resistance
-XMncas_n outn vcn sink_n vss sky130_fd_pr__nfet_g5v0d10v5 w=160 l=2 nf=8 as=29 ad=23.2 ps=202.9 pd=162.3 $ long for output resistance
+XMncas_p outp vcn sink_p vss sky130_fd_pr__nfet_g5v0d10v5 w=160 l=2 nf=8 as=29 ad=23.2 ps=202.9 pd=162.3 $ l=2 for output resistance on the low output at ff, 125 C, 3.0 V
+XMncas_n outn vcn sink_n vss sky130_fd_pr__nfet_g5v0d10v5 w=160 l=2 nf=8 as=29 ad=23.2 ps=202.9 pd=162.3 $ l=2 for output resistance on the low output at ff, 125 C, 3.0 V
 XMsink_p sink_p cmc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=2 nf=4 as=17.4 ad=11.6 ps=121.7 pd=81.16 $ 40 uA, matches the 4 uA diode
 XMsink_n sink_n cmc vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=2 nf=4 as=17.4 ad=11.6 ps=121.7 pd=81.16 $ 40 uA, matches the 4 uA diode
 
