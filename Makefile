@@ -3,7 +3,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl vref test pytest signoff datasheet-target match diodes level-shifter ripple-isolation ripple-sweep clean
+.PHONY: all rtl logic gates logic-gates vref test pytest signoff datasheet-target match diodes level-shifter ripple-isolation ripple-sweep clean
 
 all: rtl
 
@@ -12,6 +12,19 @@ rtl: build/rtl/phase_gen.vvp
 build/rtl/phase_gen.vvp: rtl/phase_gen.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -s phase_gen -o $@ $<
+
+# phase_gen's testbench and reset test, on the RTL or on a gate-level NETLIST
+logic:
+	python3 benches/logic.py $(if $(NETLIST),--netlist $(NETLIST))
+
+# a plain yosys netlist of phase_gen in sky130_fd_sc_hd cells, to run the same benches on gates
+gates: build/gates/phase_gen.v
+
+build/gates/phase_gen.v: rtl/phase_gen.sv rtl/gates.tcl
+	yosys -q -c rtl/gates.tcl
+
+logic-gates: gates
+	python3 benches/logic.py --netlist build/gates/phase_gen.v
 
 # the reference at the typical corner, mid code
 vref: rtl
@@ -86,4 +99,4 @@ layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/sc_core.gds doc/sc_core_layout.png 700
 
 clean:
-	rm -rf build/rtl build/signoff build/layout
+	rm -rf build/rtl build/signoff build/layout build/logic build/gates
