@@ -3,7 +3,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl vref test pytest signoff datasheet-target match diodes level-shifter ripple-isolation ripple-sweep clean
+.PHONY: all rtl vref flow test pytest signoff datasheet-target match diodes level-shifter ripple-isolation ripple-sweep clean
 
 all: rtl
 
@@ -18,6 +18,10 @@ vref: rtl
 	signoff sim signoff/scbandgap.toml vref --corner tt
 
 test: layout pytest signoff
+
+# phase_gen through the stock ORFS flow into build/flow, with its slack at the slow and fast corners
+flow:
+	python3 benches/flow.py
 
 # python packages, pinned, in the project's own environment
 $(VENV)/installed: requirements.txt
@@ -86,4 +90,4 @@ layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/sc_core.gds doc/sc_core_layout.png 700
 
 clean:
-	rm -rf build/rtl build/signoff build/layout
+	rm -rf build/rtl build/signoff build/layout build/flow
