@@ -3,7 +3,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl logic gates logic-gates vref test pytest signoff datasheet-target match diodes level-shifter ripple-isolation ripple-sweep clean
+.PHONY: all rtl logic gates logic-gates vref flow test pytest signoff datasheet-target match diodes level-shifter ripple-isolation ripple-sweep clean
 
 all: rtl
 
@@ -31,6 +31,10 @@ vref: rtl
 	signoff sim signoff/scbandgap.toml vref --corner tt
 
 test: layout pytest signoff
+
+# phase_gen through the stock ORFS flow into build/flow, with its slack at the slow and fast corners
+flow:
+	python3 benches/flow.py
 
 # python packages, pinned, in the project's own environment
 $(VENV)/installed: requirements.txt
@@ -115,4 +119,4 @@ yield: yield-blocks
 	$(PYTHON) model/trim_yield.py build/yield --plot doc/yield_drift.png
 
 clean:
-	rm -rf build/rtl build/signoff build/layout build/logic build/gates
+	rm -rf build/rtl build/signoff build/layout build/logic build/gates build/flow build/yield
