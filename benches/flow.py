@@ -187,6 +187,30 @@ def time_corner(work, corner, liberty, results):
     return timing_figures(result.stdout)
 
 
+def netlist_bench(work, netlist):
+    """phase_gen's testbench and reset test on the flow's netlist, with the kit's cell models."""
+    folder = work / "logic"
+    folder.mkdir(parents=True, exist_ok=True)
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "logic.py"), "--netlist", str(netlist)],
+                            env=environment, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise FlowError(f"logic bench on the netlist stopped with status {result.returncode}: "
+                        f"{result.stderr.strip()[-300:]}")
+    return netlist_figures(result.stdout)
+
+
+def netlist_figures(text):
+    """The logic bench's two counts, each printed exactly once."""
+    figures = {}
+    for name in ("failures", "reset_unknowns"):
+        found = re.findall(rf"^{name} = (\d+)$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise FlowError(f"logic bench printed {len(found)} lines '{name} = N'")
+        figures[name] = int(found[0])
+    return figures
+
+
 def main():
     work = work_home()
     run_flow(work)
@@ -208,11 +232,14 @@ def main():
     netlist = final_netlist(work)
     if not netlist.is_file():
         raise FlowError(f"missing final netlist {netlist}")
+    logic = netlist_bench(work, netlist)
 
     print(f"route_violations = {violations}")
     for corner in CORNERS:
         print(f"setup_slack_{corner}_ns = {slack[corner]['setup']:.4f}")
         print(f"hold_slack_{corner}_ns = {slack[corner]['hold']:.4f}")
+    print(f"netlist_failures = {logic['failures']}")
+    print(f"netlist_reset_unknowns = {logic['reset_unknowns']}")
     print(f"final netlist: {netlist}", file=sys.stderr)
 
 

@@ -180,7 +180,8 @@ def plot(path, drifts):
     from matplotlib import pyplot
 
     figure, axes = pyplot.subplots(figsize=(7, 3.6), dpi=100)
-    edges = np.arange(0, max(DRIFT_LIMIT, max(max(values) for values in drifts.values())) + 2, 1)
+    every = [value for values in drifts.values() for value in values]
+    edges = np.arange(np.floor(min(every)) - 1, max(DRIFT_LIMIT, max(every)) + 2, 0.25)
     for corner, values in drifts.items():
         axes.hist(values, bins=edges, histtype="step", linewidth=1.4, label=corner)
     for limit, style in ((DRIFT_LIMIT, "-"), (DRIFT_STRETCH, "--")):

@@ -113,3 +113,17 @@ def test_timing_missing_or_garbled(text):
 def test_missing_report(tmp_path):
     with pytest.raises(FlowError):
         read_report(tmp_path / "5_route_drc.rpt")
+
+
+def test_netlist_figures_known():
+    from flow import netlist_figures
+    assert netlist_figures("failures = 3\nreset_unknowns = 0\n") == {"failures": 3, "reset_unknowns": 0}
+    assert netlist_figures("reset_unknowns = 2\nfailures = 0\n") == {"failures": 0, "reset_unknowns": 2}
+
+
+@pytest.mark.parametrize("text", ["failures = 0\n", "failures = 0\nreset_unknowns = x\n",
+                                  "failures = 0\nfailures = 1\nreset_unknowns = 0\n", ""])
+def test_netlist_figures_missing_or_garbled(text):
+    from flow import netlist_figures
+    with pytest.raises(FlowError):
+        netlist_figures(text)
