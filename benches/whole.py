@@ -137,13 +137,16 @@ def trimmed_code(corner):
     The second phi2 after reset is read, which lies within about 30 uV of the settled value.
     """
     sheet = production.Datasheet.load()
-    calls = []
+    readings = {}
 
+    # A run is deterministic for a given part and code, so a code read once is not run again.
+    # The production trim reads its first code a second time whenever the refinement keeps it.
     def measure(code):
-        calls.append(code)
-        found = run(corner, f"trim_{len(calls)}_code{code}", "benches/vref.sp", ["vout"],
-                    params={"code": code, "vdd_logic": 1.8, "sample": 2}, temp=27, vdd=3.3)
-        return found["vout"]
+        if code not in readings:
+            found = run(corner, f"trim_{len(readings) + 1}_code{code}", "benches/vref.sp", ["vout"],
+                        params={"code": code, "vdd_logic": 1.8, "sample": 2}, temp=27, vdd=3.3)
+            readings[code] = found["vout"]
+        return readings[code]
 
     result = production.trim(measure, sheet)
     for code, value in result.readings:

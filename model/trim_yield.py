@@ -167,6 +167,7 @@ def summary(corner, nominal, terms, parts, sheet):
         "trim_error_max_pct": max(errors),
         "trim_yield_pct": passed / len(parts) * 100,
         "trim_yield_low_pct": lower_bound(passed, len(parts)) * 100,
+        "drift_min_ppm": min(drifts),
         "drift_mean_ppm": statistics.mean(drifts),
         "drift_max_ppm": max(drifts),
         "drift_within_40_pct": sum(drift <= DRIFT_LIMIT for drift in drifts) / len(parts) * 100,

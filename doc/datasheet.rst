@@ -1,0 +1,462 @@
+scbandgap datasheet
+===================
+
+scbandgap is a fully differential switched-capacitor bandgap reference for SKY130, built as a hard macro for the delta-sigma battery-monitor ADC of a 3.3 V microcontroller. It runs from a 3.0 to 3.6 V supply with g5v0d10v5 devices, pnp_05v5 diodes and cap_mim_m3_1 capacitors, and delivers a differential reference of 1.234 V around VDD/2 at the end of every φ2 of a 500 kHz frame. One production trim of a 5-bit capacitor code at 27 C and 3.3 V sets the output to the target below.
+
+During φ1 the OTA is auto-zeroed with each summing node shorted to its own output, and Vbe of Q1 is sampled straight onto the output-side plates of the feedback capacitors, centred on vcm. In φ2 the drive plates of Ct swap between the two diode nodes, so the ΔVbe charge adds to the held Vbe and
+
+   Vref = Vbe + 2(Ctp + Ctn)/(Cfp + Cfn) · ΔVbe
+
+appears across vrefp and vrefn, which drive the ADC's 2 pF sampling capacitors directly. There is no second input capacitor and no buffer after the OTA. The phase generator (phase_gen) divides the 16 MHz clock into φ1, φ1D, φ2 and φ2D with one clock period of non-overlap, and the ADC samples on the falling edge of φ2.
+
+Every figure below names its source, listed under "Runs" at the end, and says whether it comes from the model, from the schematic, or from the schematic with sc_core simulated as its capacitance-only extraction (written "extracted sc_core"). The analog blocks other than sc_core are simulated as schematics with estimated wire loads.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - level
+     - function
+   * - vdd
+     - supply
+     - 3.0 to 3.6 V
+     - analog supply
+   * - vss
+     - ground
+     - 0 V
+     - substrate and ground
+   * - vccd
+     - supply
+     - 1.8 V
+     - logic rail
+   * - clk
+     - input
+     - 1.8 V
+     - 16 MHz clock
+   * - rst_n
+     - input
+     - 1.8 V
+     - asynchronous reset, active low, holds φ1 and φ1D high and φ2 and φ2D low
+   * - trim[4:0]
+     - input
+     - 1.8 V, static
+     - Ct trim code, 16 is mid code
+   * - vrefp, vrefn
+     - output
+     - analog
+     - reference, valid at the end of φ2
+   * - vcm
+     - output
+     - analog
+     - VDD/2, reset level for the ADC's sampling capacitors
+   * - phi1, phi2
+     - output
+     - 1.8 V
+     - phases for the ADC, which samples on the falling edge of φ2
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - min
+     - typ
+     - max
+     - unit
+   * - supply vdd
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - logic rail vccd
+     - 1.6
+     - 1.8
+     - 1.95
+     - V
+   * - junction temperature
+     - −40
+     -
+     - 125
+     - C
+   * - clock frequency (2 ns edges, 50 Ω source)
+     -
+     - 16
+     -
+     - MHz
+   * - load on each output, connected in φ2 and reset to vcm in φ1
+     -
+     - 2
+     -
+     - pF
+
+The three corners simulated are tt (3.3 V, 27 C, vccd 1.8 V), ss_cold (ss devices, high resistors and capacitors, 3.0 V, −40 C, vccd 1.6 V) and ff_hot (ff devices, low resistors and capacitors, 3.6 V, 125 C, vccd 1.95 V).
+
+Electrical characteristics
+--------------------------
+
+Minimum and maximum are taken over the three corners and, where the source says so, the mismatch samples. The typical value is the tt corner without mismatch. Every row other than the untrimmed output is taken with the code that the production trim finds on that part.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - conditions
+     - min
+     - typ
+     - max
+     - unit
+     - source
+   * - output at mid code, before trim
+     - end of the third φ2 at the corner's supply and temperature
+     - 1.2213
+     - 1.2283
+     - 1.2283
+     - V
+     - CI, extracted sc_core
+   * - untrimmed spread, σ
+     - tt, mid code, 30 mismatch samples
+     -
+     - 0.77
+     -
+     - mV
+     - spread, extracted sc_core
+   * - trim target
+     - 27 C, 3.3 V
+     -
+     - 1.23439
+     -
+     - V
+     - trim/datasheet.toml
+   * - trim error
+     - 27 C, 3.3 V, after the production trim, five mismatch samples a corner
+     -
+     - 0.078
+     - 0.094
+     - %
+     - CI, extracted sc_core
+   * - temperature drift, box method
+     - −40, 1.25, 42.5, 83.75 and 125 C, five mismatch samples a corner
+     - 26.1
+     - 26.5
+     - 30.0
+     - ppm/C
+     - CI, extracted sc_core
+   * - temperature drift, box method
+     - −40 to 125 C in 5 C steps, 200 samples a corner
+     - 23.2
+     - 26.3
+     - 30.6
+     - ppm/C
+     - yield, model
+   * - line regulation
+     - 3.0 to 3.6 V
+     - 0.22
+     - 0.29
+     - 0.61
+     - mV
+     - CI, extracted sc_core
+   * - supply ripple rejection
+     - 100 mV square at 10 MHz, 1 ns edges, worst of ten phases
+     - 0.93
+     - 1.10
+     - 1.18
+     - mV
+     - CI, extracted sc_core
+   * - settling error 800 ns after φ2 rises
+     - 2 pF a side
+     - below 1e-5
+     - 0.00065
+     - 0.0080
+     - %
+     - CI, extracted sc_core
+   * - start-up, 1 µs ramp
+     - vdd reaching 3.0 V to every φ2 sample within 1 mV
+     - 5.84
+     - 5.84
+     - 7.86
+     - µs
+     - CI, extracted sc_core
+   * - start-up, 10 µs ramp
+     - as above
+     - 5.85
+     - 5.85
+     - 9.81
+     - µs
+     - CI, extracted sc_core
+   * - supply current
+     - 3.3 V, 27 C, clock and logic rail excluded
+     -
+     - 241.7
+     -
+     - µA
+     - CI, extracted sc_core
+   * - output noise per φ2 sample (estimate)
+     - .noise of the OTA and diode nodes plus kT/C
+     - 307
+     - 358
+     - 422
+     - µVrms
+     - CI, extracted sc_core
+   * - OTA phase margin, φ1
+     - switches held in φ1
+     - 85.0
+     - 89.9
+     -
+     - deg
+     - CI, extracted sc_core
+   * - OTA phase margin, φ2
+     - switches held in φ2, ADC load
+     - 89.1
+     - 91.5
+     -
+     - deg
+     - CI, extracted sc_core
+   * - common-mode loop phase margin
+     -
+     - 87.4
+     - 87.4
+     -
+     - deg
+     - CI, extracted sc_core
+   * - ve loop phase margin
+     -
+     - 54.8
+     - 61.6
+     -
+     - deg
+     - CI, extracted sc_core
+   * - model against transistors
+     - untrimmed output at mid code, 27 C, 3.3 V
+     - 0.28
+     - 0.33
+     - 0.40
+     - mV
+     - model bench, model and extracted sc_core
+
+The capacitor network has Cf of 10 units of 200 fF a side and Ct of 49 units plus the trim capacitors. At mid code 2Ct/Cf is 10.45 in the extracted network (model bench, tt), where the minimum-drift gain of the diodes as built is 10.53. The specification's Ct near 11.2 pF assumed a lower current density in the diodes. The diode legs carry 16 µA (0.5 µA a PNP unit) for φ2 settling at ss_cold, and at that density a Ct of 11.2 pF would leave the least-drift gain near code 1, so Ct is 10.47 pF at mid code.
+
+.. image:: vref_temperature.png
+
+.. image:: settling.png
+
+.. image:: startup.png
+
+Trim
+----
+
+The trim changes Ct on both sides in 31 steps of 0.4 % of Ct, from a gain of 9.80 at code 0 to 11.10 at code 31. The datasheet's step is +2.278 mV a code at the output, and the output rises with the code.
+
+.. image:: trim_transfer.png
+
+trim/production.py trims one part at 27 C and 3.3 V from a measurement command, which the script runs with the code in place of ``{code}`` and which must print one line ``vout_v = X``:
+
+```
+python3 trim/production.py --measure "TESTER-COMMAND {code}"
+```
+
+1. The output is read at mid code (16).
+2. The code is computed as 16 + round((target − reading)/step) with the datasheet's target and signed step, and the output is read at that code.
+3. The part's own step is taken from the two readings. A step of the wrong sign, or of zero, refuses the trim.
+4. The code is refined once with the part's own step, and the output is read a last time.
+5. The part passes if that last reading lies within 0.25 % of the target.
+
+A missing, garbled, non-finite or implausible reading (outside 1.0 to 1.45 V), a code outside 0 to 31 and a missing or garbled datasheet file each refuse the trim.
+
+.. list-table::
+   :header-rows: 1
+
+   * - exit status
+     - meaning
+   * - 0
+     - part trimmed, final error within 0.25 %
+   * - 1
+     - part trimmed, final error beyond 0.25 %, to be binned
+   * - 2
+     - trim refused, with a one-line reason on stderr
+
+The target is the typical design's output at 27 C at the code of least box drift, 1.23439 V, written by ``make datasheet-target`` before sc_core was drawn. The codes found in CI were 18 to 20.
+
+Model and trim yield
+--------------------
+
+model/scbandgap_model.py computes
+
+   Vout(T, code) = G(T) [w Veb(T) + (Ctp/Cfp + Ctn/Cfn) ΔVbe(T)] + Vinj
+
+with each parameter taken from a block run at the same corner (benches/model.py):
+
+.. list-table::
+   :header-rows: 1
+
+   * - term
+     - law
+     - block run
+   * - Veb(T) of Q1
+     - Vg0 (1 − T/T0) + Veb0 T/T0 − η VT ln(T/T0), fitted within 26 µV
+     - ptat_bias, vbe_gen and vcm_gen at dc from −40 to 125 C (benches/model_diodes.sp)
+   * - ΔVbe(T)
+     - n VT ln(8 I1/I2), n fitted (1.012), I1/I2 of the vb1/vb2 mirror read in the same run
+     - benches/model_diodes.sp
+   * - Ct(code)/Cf and w
+     - charge gain of each side, w = 1 − Co/Cf where Co couples the output net to the summing node outside Cf
+     - sc_core as the netlist in use, extracted (benches/model_caps.sp)
+   * - G(T)
+     - 1/(1 + 1/(Aβ)), A the OTA's large-signal gain to the output level, β = Cf over the summing node's capacitance
+     - fd_ota with its bias (benches/model_ota.sp)
+   * - Vinj
+     - −(qp/Cfp − qn/Cfn), the charge that the φ1 switches leave on each summing node
+     - sc_core with φ1 opening (benches/model_switch.sp)
+   * - reading noise
+     - kT/C of both summing nodes through Cf
+     - capacitances of benches/model_caps.sp
+
+The model is compared with a whole-circuit run at mid code, 27 C and 3.3 V at each corner in CI (row model_agreement, 2 mV). ``make yield`` runs the block runs without mismatch and over 20 fixed-seed mismatch samples at each corner, takes the σ of each term from those samples (Veb of Q1, the mirror ratio I1/I2 with its temperature shape, the emitter-area ratio, the capacitor ratio and the injection), and draws 200 parts a corner from a fixed seed. Each part is trimmed by trim/production.py's own trim function, with one sample of kT/C noise on every reading, and is then swept from −40 to 125 C in 5 C steps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - σ of Veb, Q1 (µV)
+     - 824
+     - 834
+     - 783
+   * - σ of I1/I2 (%)
+     - 0.111
+     - 0.118
+     - 0.103
+   * - σ of the emitter-area ratio (%)
+     - 0.062
+     - 0.058
+     - 0.066
+   * - σ of the capacitor ratio (%)
+     - 0.010
+     - 0.010
+     - 0.010
+   * - σ of the injection (µV)
+     - 15.6
+     - 10.5
+     - 17.3
+   * - untrimmed output, mean (V)
+     - 1.2290
+     - 1.2300
+     - 1.2270
+   * - untrimmed output, σ (mV)
+     - 0.91
+     - 0.96
+     - 0.80
+   * - codes at ±3σ
+     - 17.3 to 19.7
+     - 16.6 to 19.1
+     - 18.1 to 20.3
+   * - codes found
+     - 17 to 19
+     - 17 to 19
+     - 18 to 20
+   * - largest trim error (%)
+     - 0.126
+     - 0.144
+     - 0.122
+   * - trim yield, 0.25 % (95 % lower bound)
+     - 200 of 200 (98.5 %)
+     - 200 of 200 (98.5 %)
+     - 200 of 200 (98.5 %)
+   * - drift, mean and largest (ppm/C)
+     - 26.3, 28.3
+     - 25.7, 28.8
+     - 27.5, 30.6
+   * - parts within 40 ppm/C
+     - 100 %
+     - 100 %
+     - 100 %
+   * - parts within 25 ppm/C (stretch)
+     - 43 %
+     - 1.5 %
+     - 2 %
+
+.. image:: yield_drift.png
+
+The model's untrimmed σ at tt (0.91 mV) is above the 0.77 mV of the whole circuit over 30 samples. The model draws its terms independently, and the correlation between them in the circuit was not measured. The model holds the supply at 3.3 V, so it carries neither line regulation nor ripple.
+
+Phase generator
+---------------
+
+phase_gen is synthesisable SystemVerilog (rtl/phase_gen.sv), a 5-bit frame counter with the four phases decoded from its next count into flip-flops.
+
+.. list-table::
+   :header-rows: 1
+
+   * - signal
+     - rises at count
+     - falls at count
+     - drives
+   * - φ1
+     - 0
+     - 14
+     - summing-node shorts, CMFB refresh
+   * - φ1D
+     - 0
+     - 15
+     - Cf to vb1 and ve, Ct to vb1 and vb2
+   * - φ2
+     - 16
+     - 30
+     - CMFB, ADC sampling
+   * - φ2D
+     - 16
+     - 31
+     - Cf to the outputs, Ct swapped
+
+Its self-checking testbench (rtl/tb/phase_gen_tb.sv) compares every output at every clock against a reference model of the table over four frames, a reset asserted mid-frame and four more frames, and checks one clock of non-overlap at every edge. The reset test (rtl/tb/phase_gen_reset_tb.sv) counts unknown outputs after a reset from power-up and after one asserted mid-frame. Both pass on the RTL and on the routed netlist with the cell library's Verilog models. The stock OpenROAD flow on sky130hd (benches/flow.py, ``make flow``) routes it with no violation and times it with a 5 % derate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - slow (ss, −40 C, 1.60 V)
+     - fast (ff, 100 C, 1.95 V)
+   * - setup slack (ns)
+     - 37.05
+     - 37.29
+   * - hold slack (ns)
+     - 0.166
+     - 0.238
+
+Layout
+------
+
+sc_core, the capacitor array and its switches, is drawn by layout/sc_core.tcl from the kit's device generators in Magic. The 118 units of Cf and Ct lie in one common-centroid array with p and n columns interleaved and a ring of dummy units, and the drawn block passes DRC and LVS in its own configuration (signoff/sc_core.toml).
+
+.. image:: sc_core_layout.png
+
+Open items
+----------
+
+Two stretch rows are missed and gate nothing: the box drift reaches 30.0 ppm/C at ff_hot against the 25 ppm/C stretch, and the noise estimate reaches 422 µVrms at ff_hot against 400 µVrms. The model holds 100 % of its parts within 40 ppm/C but only 1.5 to 43 % within 25 ppm/C. Curvature of Veb dominates the drift and is not corrected in this design.
+
+Runs
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - source
+     - run
+   * - CI
+     - the clean-clone .ci/run on revision c3da08e, `signoff run signoff/scbandgap.toml`; the circuit has not changed since
+   * - spread
+     - ``make spread`` on revision 2ff5783 (doc/spread.rst)
+   * - model bench
+     - ``signoff sim signoff/scbandgap.toml model --corner tt,ss_cold,ff_hot`` on revision 638b576
+   * - yield
+     - ``make yield`` on revision 638b576
+   * - plots
+     - ``make plots``, named in each plot
