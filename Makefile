@@ -46,10 +46,10 @@ pytest: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
 # the configurations run side by side, each report printed whole once it ends
-signoff: rtl layout
+signoff: rtl layout $(VENV)/installed
 	$(MAKE) --no-print-directory -k -j $(words $(CONFIGS)) --output-sync=target $(CONFIGS:signoff/%.toml=signoff-%)
 
-signoff-%: rtl layout
+signoff-%: rtl layout $(VENV)/installed
 	signoff run signoff/$*.toml
 
 # rewrites trim/datasheet.toml from the typical design

@@ -149,7 +149,7 @@ Minimum and maximum are taken over the three corners and, where the source says 
      - CI, extracted sc_core
    * - temperature drift, box method
      - −40 to 125 C in 5 C steps, 200 samples a corner
-     - 23.2
+     - 24.0
      - 26.3
      - 30.6
      - ppm/C
@@ -455,8 +455,8 @@ Runs
    * - spread
      - ``make spread`` on revision 2ff5783 (doc/spread.rst)
    * - model bench
-     - ``signoff sim signoff/scbandgap.toml model --corner tt,ss_cold,ff_hot`` on revision 638b576
+     - ``signoff sim signoff/scbandgap.toml model --corner tt,ss_cold,ff_hot`` on revision bf82a7a
    * - yield
-     - ``make yield`` on revision 638b576
+     - ``make yield`` on revision 7331db3, which also wrote doc/yield_drift.png
    * - plots
      - ``make plots``, named in each plot
