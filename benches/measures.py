@@ -1,5 +1,6 @@
 """Figures that the command benches compute from simulated samples."""
 
+import bisect
 import math
 
 
@@ -66,3 +67,64 @@ def settle_time(times, values, reference, tolerance, start):
     if settled_at is None:
         return None
     return max(settled_at - start, 0.0)
+
+
+def line_fit(xs, ys):
+    """Least-squares slope and intercept, and the largest distance of a point from that line."""
+    xs = _finite(xs, "abscissae")
+    ys = _finite(ys, "ordinates")
+    if len(xs) != len(ys):
+        raise MeasureError(f"{len(xs)} abscissae for {len(ys)} ordinates")
+    if len(xs) < 2:
+        raise MeasureError("a line needs at least two points")
+    mean_x = sum(xs) / len(xs)
+    mean_y = sum(ys) / len(ys)
+    spread_x = sum((x - mean_x) ** 2 for x in xs)
+    if spread_x == 0:
+        raise MeasureError("the points share one abscissa")
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / spread_x
+    intercept = mean_y - slope * mean_x
+    worst = max(abs(y - intercept - slope * x) for x, y in zip(xs, ys))
+    return slope, intercept, worst
+
+
+def code_steps(codes, volts):
+    """Output change per code between neighbouring codes, in code order."""
+    codes = _finite(codes, "codes")
+    volts = _finite(volts, "outputs")
+    if len(codes) != len(volts):
+        raise MeasureError(f"{len(codes)} codes for {len(volts)} outputs")
+    if len(codes) < 2:
+        raise MeasureError("a step needs at least two codes")
+    pairs = sorted(zip(codes, volts))
+    if any(later[0] == earlier[0] for earlier, later in zip(pairs, pairs[1:])):
+        raise MeasureError("a code appears twice")
+    return [(later[1] - earlier[1]) / (later[0] - earlier[0])
+            for earlier, later in zip(pairs, pairs[1:])]
+
+
+def resample(times, values, grid):
+    """Samples linearly interpolated at the grid's times, which must lie within the samples' span."""
+    times = _finite(times, "sample times")
+    values = _finite(values, "samples")
+    grid = _finite(grid, "grid times")
+    if len(times) != len(values):
+        raise MeasureError(f"{len(times)} sample times for {len(values)} samples")
+    if len(times) < 2:
+        raise MeasureError("interpolation needs at least two samples")
+    if any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise MeasureError("sample times decrease")
+    if min(grid) < times[0] or max(grid) > times[-1]:
+        raise MeasureError(f"grid from {min(grid):g} to {max(grid):g} s leaves the samples' "
+                           f"{times[0]:g} to {times[-1]:g} s")
+
+    result = []
+    for time in grid:
+        index = bisect.bisect_right(times, time)
+        if index == len(times):
+            result.append(values[-1])
+            continue
+        low = index - 1
+        fraction = (time - times[low]) / (times[index] - times[low])
+        result.append(values[low] + (values[index] - values[low]) * fraction)
+    return result

@@ -89,6 +89,18 @@ def deck(corner, template, params=None, temp=None, vdd=None):
     return "\n".join(head + body) + "\n"
 
 
+def add_control(text, before=(), after=()):
+    """A finished deck with lines added at the start and at the end of its control block."""
+    lines = text.splitlines()
+    starts = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]
+    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".endc"]
+    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
+        raise SimulationError("the deck has no single control block")
+    lines[ends[0]:ends[0]] = list(after)
+    lines[starts[0] + 1:starts[0] + 1] = list(before)
+    return "\n".join(lines) + "\n"
+
+
 def small_reversal(line):
     match = SHIM_REVERSAL.search(line)
     return bool(match) and float(match.group(1)) - float(match.group(2)) <= SHIM_REVERSAL_MAX
