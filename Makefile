@@ -85,5 +85,17 @@ build/layout/sc_core.gds: layout/sc_core.tcl
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/sc_core.gds doc/sc_core_layout.png 700
 
+# The plot benches run one after another, each with two decks at a time. doc/plots.py then generates
+# doc/vref_temperature.png, doc/trim_transfer.png, doc/startup.png and doc/settling.png from their runs,
+# naming the revision, so commit the PNGs from a clean tree.
+PLOT_BENCHES := plot_temperature plot_trim plot_startup plot_settling
+
+.PHONY: plots
+plots: rtl layout $(VENV)/installed
+	for bench in $(PLOT_BENCHES); do \
+	    /usr/bin/time -f "$$bench: %U s user, %e s wall" signoff sim design/design.toml $$bench --corner tt -j 1 || exit 1; \
+	done
+	$(PYTHON) doc/plots.py --runs build/signoff --corner tt --revision $$(git rev-parse --short HEAD) --out doc
+
 clean:
 	rm -rf build/rtl build/signoff build/layout
