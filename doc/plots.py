@@ -107,7 +107,7 @@ class Run:
         return value
 
     def caption(self, revision):
-        return (f"Bench {self.bench} at {self.corner}, revision {revision}, "
+        return (f"Bench {self.bench} at {self.corner}, revision {revision}, simulated on the "
                 f"{self.netlist} (make plots)")
 
 
@@ -200,7 +200,7 @@ def draw_settling(run, revision, path):
                   color="tab:blue", linewidth=0.8, label="error against the held value")
     axes.axvline(SETTLING_POINT_NS, color="0.4", linestyle=":", linewidth=0.8)
     axes.axhline(SETTLING_LIMIT_PCT, color="0.4", linestyle="--", linewidth=0.8,
-                 label=f"{SETTLING_LIMIT_PCT} % at {SETTLING_POINT_NS} ns")
+                 label=f"specified, {SETTLING_LIMIT_PCT} % at {SETTLING_POINT_NS} ns")
     axes.set_xlabel("Time after φ2 rises (ns)", fontsize=9)
     axes.set_ylabel("|error| (%)", fontsize=9)
     axes.set_xlim(0, SETTLING_SPAN_NS)
