@@ -459,4 +459,4 @@ Runs
    * - yield
      - ``make yield`` on revision 7331db3, which also wrote doc/yield_drift.png
    * - plots
-     - ``make plots``, named in each plot
+     - ``make plots`` on revision a91e241 at tt, schematic with sc_core extracted, named in each plot
