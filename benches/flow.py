@@ -62,6 +62,10 @@ def flow_environment():
     environment = dict(os.environ)
     # abc has hung here under other temporary directories
     environment["TMPDIR"] = "/tmp"
+    # ORFS makes some files as side effects of a step, so it runs serially: called
+    # from the project's make -k -j, it would inherit the jobserver and -k from these
+    for name in ("MAKEFLAGS", "MFLAGS", "MAKEOVERRIDES", "MAKELEVEL", "MAKEFILES"):
+        environment.pop(name, None)
     return environment
 
 
