@@ -237,7 +237,7 @@ Minimum and maximum are taken over the three corners and, where the source says 
      - 0.33
      - 0.40
      - mV
-     - model bench, model and extracted sc_core
+     - CI, model and extracted sc_core
 
 The capacitor network has Cf of 10 units of 200 fF a side and Ct of 49 units plus the trim capacitors. At mid code 2Ct/Cf is 10.45 in the extracted network (model bench, tt), where the minimum-drift gain of the diodes as built is 10.53. The specification's Ct near 11.2 pF assumed a lower current density in the diodes. The diode legs carry 16 µA (0.5 µA a PNP unit) for φ2 settling at ss_cold, and at that density a Ct of 11.2 pF would leave the least-drift gain near code 1, so Ct is 10.47 pF at mid code.
 
@@ -451,7 +451,7 @@ Runs
    * - source
      - run
    * - CI
-     - the clean-clone .ci/run on revision c3da08e, `signoff run signoff/scbandgap.toml`; the circuit has not changed since
+     - the clean-clone .ci/run on revision ae3b1bc, `signoff run signoff/scbandgap.toml`, SIGNOFF PASS
    * - spread
      - ``make spread`` on revision 2ff5783 (doc/spread.rst)
    * - model bench
