@@ -8,7 +8,7 @@ Vi1 mb1 vb1 0
 Vi2 mb2 vb2 0
 XG vdd 0 vb1 vb2 vbd ve vcm iloop vbe_gen
 Xvcm vdd 0 vcm vcm_gen
-XMO iota iota 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMO iota iota 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ sink for iota in place of fd_ota's input diode (w=8 l=2), near its voltage; the diode legs have their own mirror legs, so it sets no diode current
 
 .control
 set num_threads=1

@@ -35,7 +35,10 @@ def _curve(temps, values, name, least=3):
 
 @dataclass(frozen=True)
 class DiodeLaw:
-    """Veb(T) = Vg0 (1 - T/T0) + Veb0 T/T0 - eta VT ln(T/T0), Q1 at its PTAT bias."""
+    """Veb(T) = Vg0 (1 - T/T0) + Veb0 T/T0 - eta VT ln(T/T0), Q1 at its PTAT bias.
+
+    Fitted to the dc temperature run of ptat_bias, vbe_gen and vcm_gen (benches/model_diodes.sp).
+    """
 
     vg0: float
     veb0: float
@@ -63,7 +66,10 @@ class DiodeLaw:
 
 @dataclass(frozen=True)
 class DeltaVbe:
-    """dVbe(T) = n VT ln(8 rho(T)), with rho = I1/I2 the vb1/vb2 mirror's ratio."""
+    """dVbe(T) = n VT ln(8 rho(T)), with rho = I1/I2 the vb1/vb2 mirror's ratio.
+
+    n is fitted, and rho read, in the same run as Veb (benches/model_diodes.sp).
+    """
 
     ideality: float
     mirror_temps: tuple
@@ -96,6 +102,7 @@ class Network:
 
     Cf is all that ties a summing node to its output in phi2. Its part co couples the output
     net to the summing node outside the capacitor, so it holds vcm in phi1, not the diode voltage.
+    Each is read from ac runs of sc_core, extracted once drawn (benches/model_caps.sp).
     """
 
     ct_p: tuple
@@ -133,7 +140,10 @@ class Network:
 
 @dataclass(frozen=True)
 class Amplifier:
-    """Large-signal dc gain of fd_ota from vcm to the output level, against temperature."""
+    """Large-signal dc gain of fd_ota from vcm to the output level, against temperature.
+
+    Read from fd_ota with its bias held at the phi2 output levels (benches/model_ota.sp).
+    """
 
     temps: tuple
     gain: tuple
@@ -214,7 +224,10 @@ class Reference:
 
 
 def injection_offset(step_p_v, step_n_v, network):
-    """Differential output shift from the summing-node steps as phi1 opens."""
+    """Differential output shift from the summing-node steps as phi1 opens.
+
+    The steps come from sc_core with phi1 opening (benches/model_switch.sp).
+    """
     charge_p = step_p_v * network.csum_p
     charge_n = step_n_v * network.csum_n
     return -(charge_p / network.cf_p - charge_n / network.cf_n)
