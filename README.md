@@ -161,7 +161,7 @@ The project needs ngspice 45 with XSPICE and its Icarus shim (ivlng), Icarus Ver
 
 ## Simulation time
 
-One whole-circuit run, from the reset operating point to the third φ2 sample (the vref bench at tt), took 47 s of CPU on one thread with sc_core extracted, when `/usr/bin/time -f "%U s user" signoff sim signoff/scbandgap.toml vref --corner tt` printed 46.87 s. The speed of this machine varies by up to a factor of two over a day: the same deck took 43 s and, an hour after the CI runs below, 81 s of analysis. Timings therefore compare only when they are run back to back. The whole-circuit decks use ngspice's KLU solver, which took 81.1 s against 91.5 s for Sparse 1.3 on the vref deck at tt run back to back, with the same output to 1 µV. The clean-clone run of .ci/run on 0101c17 took 1823 s of wall time on 8 cores (`/usr/bin/time -f "%e s wall" bash .ci/run`), 23 s over the 30 minutes aimed at. The start-up bench now runs its reference and its two ramps side by side, and the clean-clone run on c3da08e took 1730 s with the same figures, 70 s inside the 30 minutes, a margin smaller than the machine's own variation. The clean-clone run on bfb3106, which differs from c3da08e only in comments and documents, gave the same figures in 2289 s, when the machine took 81 s for the deck that had taken 43 s, so CI does not stay within 30 minutes on a slow day. The trim now reads each code once within one trim, which saves about one of its three whole-circuit runs, and the model, logic and flow benches were added to CI: the model bench runs three block runs and one whole-circuit run a corner, and the flow takes about 80 s of one core. The clean-clone run on ae3b1bc took 875 s of wall time (874.52 s) with SIGNOFF PASS, on a day when the vref deck at tt took 31.4 s of CPU, run straight after it. Scaled by that deck, the same run would take about 1330 s when the deck takes 47 s and about 2280 s when it takes 81 s, so CI is inside the 30 minutes on a fast or ordinary day and still not on the slowest day seen. The machine is busy throughout, so the wall time follows the total CPU time of the runs, and any bench added to CI must be paid for by a shorter one. Each whole-circuit deck runs exactly one transient, because the Icarus co-simulation cannot be restarted in one ngspice process. The trim, drift, line and start-up reference runs read the second φ2 after reset, which lies within about 30 µV of the settled value, the start-up runs end at 30 µs, and the maximum step is 3.1 ns (1.1 ns in the ripple runs).
+One whole-circuit run, from the reset operating point to the third φ2 sample (the vref bench at tt), took 47 s of CPU on one thread with sc_core extracted, when `/usr/bin/time -f "%U s user" signoff sim signoff/scbandgap.toml vref --corner tt` printed 46.87 s. The speed of this machine varies by up to a factor of two over a day: the same deck took 43 s and, an hour after the CI runs below, 81 s of analysis. Timings therefore compare only when they are run back to back. The whole-circuit decks use ngspice's KLU solver, which took 81.1 s against 91.5 s for Sparse 1.3 on the vref deck at tt run back to back, with the same output to 1 µV. The clean-clone run of .ci/run on 0101c17 took 1823 s of wall time on 8 cores (`/usr/bin/time -f "%e s wall" bash .ci/run`), 23 s over the 30 minutes aimed at. The start-up bench now runs its reference and its two ramps side by side, and the clean-clone run on c3da08e took 1730 s with the same figures, 70 s inside the 30 minutes, a margin smaller than the machine's own variation. The clean-clone run on bfb3106, which differs from c3da08e only in comments and documents, gave the same figures in 2289 s, when the machine took 81 s for the deck that had taken 43 s, so CI does not stay within 30 minutes on a slow day. The trim now reads each code once within one trim, which saves about one of its three whole-circuit runs, and the model, logic and flow benches were added to CI: the model bench runs three block runs and one whole-circuit run a corner, and the flow takes about 80 s of one core. The clean-clone run on ae3b1bc took 875 s of wall time (874.52 s) with SIGNOFF PASS, on a day when the vref deck at tt took 31.4 s of CPU, run straight after it. Scaled by that deck, the same run would take about 1330 s when the deck takes 47 s and about 2280 s when it takes 81 s, so CI is inside the 30 minutes on a fast or ordinary day and still not on the slowest day seen. The clean-clone run on 33ab15e, which differs from ae3b1bc only in comments and documents, gave the same figures and SIGNOFF PASS in 874 s. The machine is busy throughout, so the wall time follows the total CPU time of the runs, and any bench added to CI must be paid for by a shorter one. Each whole-circuit deck runs exactly one transient, because the Icarus co-simulation cannot be restarted in one ngspice process. The trim, drift, line and start-up reference runs read the second φ2 after reset, which lies within about 30 µV of the settled value, the start-up runs end at 30 µs, and the maximum step is 3.1 ns (1.1 ns in the ripple runs).
 
 ## Open items
 
