@@ -19,14 +19,20 @@ read_sdc {sdc}
 set_propagated_clock [all_clocks]
 read_spef {spef}
 
-# a driver with no net, such as a clock-tree dummy load, has nothing to annotate
+# a driver with no net or no load, such as a clock-tree dummy load or the unused sum
+# of a half adder, has nothing to annotate
 with_output_to_variable annotation {{ report_parasitic_annotation -report_unannotated }}
 set unannotated 0
 foreach line [split $annotation "\\n"] {{
   set name [string trim $line]
   if {{$name eq "" || [string match "Found *" $name]}} continue
   set pin [get_pins -quiet $name]
-  if {{$pin ne "" && [get_nets -quiet -of_objects $pin] in {{"" NULL}}}} continue
+  if {{$pin ne ""}} {{
+    set net [get_nets -quiet -of_objects $pin]
+    if {{$net in {{"" NULL}}}} continue
+    set loads [get_pins -quiet -of_objects $net -filter "direction == input"]
+    if {{$loads eq "" && [get_ports -quiet -of_objects $net] eq ""}} continue
+  }}
   incr unannotated
 }}
 puts "unannotated drivers $unannotated"

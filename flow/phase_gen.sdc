@@ -11,7 +11,12 @@ set_load 0.05 [all_outputs]
 set_input_delay -clock clk -max 25.0 [get_ports rst_n]
 set_input_delay -clock clk -min 1.0 [get_ports rst_n]
 
-# phases to the level shifters of sc_core and to the ADC's switch drivers
+# en is asynchronous and passes a two-flop synchroniser, so its delays only keep its paths timed
+set_input_delay -clock clk -max 25.0 [get_ports en]
+set_input_delay -clock clk -min 1.0 [get_ports en]
+
+# phases to the level shifters of sc_core and to the ADC's switch drivers, hold, pd and park to
+# the analog reset, bias and clamps
 set_output_delay -clock clk -max 20.0 [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 
