@@ -4,18 +4,18 @@ ptat bias start-up on a slow supply ramp
 Vdr vdr 0 pwl(0 0 1m {vdd})
 Vcr vcr 0 pwl(0 0 1m {vdd/2})
 Rcr vcr cmr 200k
-XBR vdr 0 b1r b2r bdr er otar loopr ptat_bias
+XBR vdr 0 b1r b2r bdr er otar loopr 0 vdr ptat_bias
 Vmr b1r q1r 0
-XGR vdr 0 q1r b2r bdr er cmr loopr vbe_gen
+XGR vdr 0 q1r b2r bdr er cmr loopr 0 vbe_gen
 XOR otar otar 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
 * reference copy, stepped in 1 us and held
 Vds vds 0 pwl(0 0 1u {vdd})
 Vcs vcs 0 pwl(0 0 1u {vdd/2})
 Rcs vcs cms 200k
-XBS vds 0 b1s b2s bds es otas loops ptat_bias
+XBS vds 0 b1s b2s bds es otas loops 0 vds ptat_bias
 Vms b1s q1s 0
-XGS vds 0 q1s b2s bds es cms loops vbe_gen
+XGS vds 0 q1s b2s bds es cms loops 0 vbe_gen
 XOS otas otas 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
 .control

@@ -14,12 +14,12 @@ Vota_vccd ota_vccd 0 {vdd_logic}
 
 * Each loop copy has its own bias, diodes and vcm, so that the tail follows the resistor corner and
 * the drive plates see the diode nodes' own impedance in series with ct.
-Xota_dm_bias ota_vdd 0 ota_dm_vb1 ota_dm_vb2 ota_dm_vbd ota_dm_ve ota_ibias_dm ota_dm_iloop ptat_bias
-Xota_dm_diodes ota_vdd 0 ota_dm_vb1 ota_dm_vb2 ota_dm_vbd ota_dm_ve ota_vcm_dm ota_dm_iloop vbe_gen
-Xota_dm_vcm ota_vdd 0 ota_vcm_dm vcm_gen
-Xota_cm_bias ota_vdd 0 ota_cm_vb1 ota_cm_vb2 ota_cm_vbd ota_cm_ve ota_ibias_cm ota_cm_iloop ptat_bias
-Xota_cm_diodes ota_vdd 0 ota_cm_vb1 ota_cm_vb2 ota_cm_vbd ota_cm_ve ota_vcm_cm ota_cm_iloop vbe_gen
-Xota_cm_vcm ota_vdd 0 ota_vcm_cm vcm_gen
+Xota_dm_bias ota_vdd 0 ota_dm_vb1 ota_dm_vb2 ota_dm_vbd ota_dm_ve ota_ibias_dm ota_dm_iloop 0 ota_vdd ptat_bias
+Xota_dm_diodes ota_vdd 0 ota_dm_vb1 ota_dm_vb2 ota_dm_vbd ota_dm_ve ota_vcm_dm ota_dm_iloop 0 vbe_gen
+Xota_dm_vcm ota_vdd 0 ota_vcm_dm 0 vcm_gen
+Xota_cm_bias ota_vdd 0 ota_cm_vb1 ota_cm_vb2 ota_cm_vbd ota_cm_ve ota_ibias_cm ota_cm_iloop 0 ota_vdd ptat_bias
+Xota_cm_diodes ota_vdd 0 ota_cm_vb1 ota_cm_vb2 ota_cm_vbd ota_cm_ve ota_vcm_cm ota_cm_iloop 0 vbe_gen
+Xota_cm_vcm ota_vdd 0 ota_vcm_cm 0 vcm_gen
 
 * phases held by dc gate levels, ota_phase is 1 in phi1 and 0 in phi2
 * phi1d and phi2d are held like phi1 and phi2, and the adc's shifters take the 1.8 V phases.
@@ -39,7 +39,7 @@ Vota_tlow ota_tlow 0 0
 Vota_tlowb ota_tlowb 0 {vdd}
 
 * differential loops, the block opened at its outputs
-Xota_dm ota_vdd 0 ota_dm_sumn ota_dm_sump ota_dm_outp ota_dm_outn ota_vcm_dm ota_ibias_dm ota_p1 ota_p1b ota_p2 ota_p2b 0 0 fd_ota
+Xota_dm ota_vdd 0 ota_dm_sumn ota_dm_sump ota_dm_outp ota_dm_outn ota_vcm_dm ota_ibias_dm ota_p1 ota_p1b ota_p2 ota_p2b 0 0 0 fd_ota
 Vota_zp ota_dm_outp_x ota_dm_outp dc 0 ac 0
 Vota_zn ota_dm_outn_x ota_dm_outn dc 0 ac 0 180
 Iota_zp 0 ota_dm_outp_x dc 0 ac 0

@@ -15,8 +15,8 @@ Vve_sum ve_sum 0 {vdd/2}
 * phi1d: cfn on ve, cfp and ctp on vb1, ctn on vb2
 Vve_cm1 ve_cms1 0 dc {vdd/2} ac 1
 Rve_cm1 ve_cms1 ve_cm1 200k
-XVE_B1 ve_dd 0 ve_b11 ve_b21 ve_bd1 ve_e1 ve_ota1 ve_loop1 ptat_bias
-XVE_G1 ve_dd 0 ve_b11 ve_b21 ve_bd1 ve_e1 ve_cm1 ve_loop1 vbe_gen
+XVE_B1 ve_dd 0 ve_b11 ve_b21 ve_bd1 ve_e1 ve_ota1 ve_loop1 0 ve_dd ptat_bias
+XVE_G1 ve_dd 0 ve_b11 ve_b21 ve_bd1 ve_e1 ve_cm1 ve_loop1 0 vbe_gen
 XVE_O1 ve_ota1 ve_ota1 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
 XVE_C1 0 ve_dd ve_b11 ve_b21 ve_e1 ve_sum ve_sum ve_sum ve_sum ve_sum
 + ve_dd 0 ve_dd 0 0 ve_dd
@@ -25,8 +25,8 @@ XVE_C1 0 ve_dd ve_b11 ve_b21 ve_e1 ve_sum ve_sum ve_sum ve_sum ve_sum
 * phi2d: ctn on vb1, ctp on vb2, ve unloaded
 Vve_cm2 ve_cms2 0 dc {vdd/2} ac 1
 Rve_cm2 ve_cms2 ve_cm2 200k
-XVE_B2 ve_dd 0 ve_b12 ve_b22 ve_bd2 ve_e2 ve_ota2 ve_loop2 ptat_bias
-XVE_G2 ve_dd 0 ve_b12 ve_b22 ve_bd2 ve_e2 ve_cm2 ve_loop2 vbe_gen
+XVE_B2 ve_dd 0 ve_b12 ve_b22 ve_bd2 ve_e2 ve_ota2 ve_loop2 0 ve_dd ptat_bias
+XVE_G2 ve_dd 0 ve_b12 ve_b22 ve_bd2 ve_e2 ve_cm2 ve_loop2 0 vbe_gen
 XVE_O2 ve_ota2 ve_ota2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
 XVE_C2 0 ve_dd ve_b12 ve_b22 ve_e2 ve_sum ve_sum ve_sum ve_sum ve_sum
 + 0 ve_dd 0 ve_dd ve_dd 0

@@ -29,6 +29,6 @@ Aphi2d_clear [phi2d_q rst_n_d] phi2d_d logic_and
 Aoutputs [phi1_d phi1d_d phi2_d phi2d_d reset_d phi1_d phi2_d] [p1l p1dl p2l p2dl resetl phi1 phi2] logic_output
 .model logic_output dac_bridge(out_low=0 out_high={vdd_logic} out_undef={0.5*vdd_logic} input_load=1e-15 t_rise=200p t_fall=200p)
 
-Xcore vdd vss vccd p1l p1dl p2l p2dl resetl trim0 trim1 trim2 trim3 trim4 vrefp vrefn vcm scbandgap
+Xcore vdd vss vccd p1l p1dl p2l p2dl resetl 0 0 trim0 trim1 trim2 trim3 trim4 vrefp vrefn vcm scbandgap
 
 .ends

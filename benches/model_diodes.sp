@@ -3,11 +3,11 @@ model_diodes: Veb of Q1, delta-Vbe and the vb1/vb2 mirror ratio against temperat
 Vdd vdd 0 {vdd}
 
 * the diode pair as it runs in the reference, with its own bias and vcm; vi1 and vi2 read the mirror
-XB vdd 0 mb1 mb2 vbd ve iota iloop ptat_bias
+XB vdd 0 mb1 mb2 vbd ve iota iloop 0 vdd ptat_bias
 Vi1 mb1 vb1 0
 Vi2 mb2 vb2 0
-XG vdd 0 vb1 vb2 vbd ve vcm iloop vbe_gen
-Xvcm vdd 0 vcm vcm_gen
+XG vdd 0 vb1 vb2 vbd ve vcm iloop 0 vbe_gen
+Xvcm vdd 0 vcm 0 vcm_gen
 XMO iota iota 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ sink for iota in place of fd_ota's input diode (w=8 l=2), near its voltage; the diode legs have their own mirror legs, so it sets no diode current
 
 .control

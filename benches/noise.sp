@@ -18,10 +18,10 @@ Vn_vdd n_vdd 0 {vdd}
 Vn_hi n_hi 0 {vdd}
 
 .subckt noise_phase vdd vss p1 p1b p2 p2b sump sumn outp outn cfp cfn ctp ctn vb1 vb2 ve vcm
-Xbias vdd vss vb1 vb2 vbd ve iota iloop ptat_bias
-Xdiodes vdd vss vb1 vb2 vbd ve vcm iloop vbe_gen
-Xvcm vdd vss vcm vcm_gen
-Xota vdd vss sumn sump outp outn vcm iota p1 p1b p2 p2b vss vss fd_ota
+Xbias vdd vss vb1 vb2 vbd ve iota iloop vss vdd ptat_bias
+Xdiodes vdd vss vb1 vb2 vbd ve vcm iloop vss vbe_gen
+Xvcm vdd vss vcm vss vcm_gen
+Xota vdd vss sumn sump outp outn vcm iota p1 p1b p2 p2b vss vss vss fd_ota
 Ccfp sump cfp {cf_p-co_p}
 Ccop sump outp {co_p}
 Cctp sump ctp {ct_p}

@@ -2,8 +2,8 @@ diode pair characterisation over temperature
 Vdd vdd 0 {vdd}
 Vcms vcms 0 {vdd/2}
 Rcm vcms vcm 200k
-XB vdd 0 vb1 vb2 vbd ve iota iloop ptat_bias
-XG vdd 0 vb1 vb2 vbd ve vcm iloop vbe_gen
+XB vdd 0 vb1 vb2 vbd ve iota iloop 0 vdd ptat_bias
+XG vdd 0 vb1 vb2 vbd ve vcm iloop 0 vbe_gen
 XMO iota iota 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
 .control

@@ -1,7 +1,7 @@
 match: vb1 to vb2 current ratio of ptat_bias, for fixed-seed mismatch runs
 
 Vdd vdd 0 {vdd}
-XB vdd 0 vb1 vb2 vbd ve iota iloop ptat_bias
+XB vdd 0 vb1 vb2 vbd ve iota iloop 0 vdd ptat_bias
 
 * outputs held at their working levels
 Vb1 vb1 0 {vdd/2+0.33}

@@ -2,14 +2,14 @@ ota_gain: open-loop differential dc gain of fd_ota with its outputs at the phi2 
 
 * bias, diodes and vcm from their own blocks, so that the tail follows the resistor corner
 Vdd vdd 0 {vdd}
-Xbias vdd 0 vb1 vb2 vbd ve iota iloop ptat_bias
-Xdiodes vdd 0 vb1 vb2 vbd ve vcm iloop vbe_gen
-Xvcm vdd 0 vcm vcm_gen
+Xbias vdd 0 vb1 vb2 vbd ve iota iloop 0 vdd ptat_bias
+Xdiodes vdd 0 vb1 vb2 vbd ve vcm iloop 0 vbe_gen
+Xvcm vdd 0 vcm 0 vcm_gen
 
 * the amplifier in phi2, whose switched common-mode feedback is open at dc
 Vp2 p2 0 {vdd}
 Vp2b p2b 0 0
-Xdut vdd 0 inp inn outp outn vcm iota p2b p2 p2 p2b 0 0 fd_ota
+Xdut vdd 0 inp inn outp outn vcm iota p2b p2 p2 p2b 0 0 0 fd_ota
 Cw_outp outp 0 60f
 Cw_outn outn 0 60f
 

@@ -2,7 +2,7 @@ rails: vcm_gen level and current, supply_filter drop and corners
 
 Vdd vdd 0 dc {vdd} ac 1
 Vdd_vcm vdd_vcm 0 dc {vdd} ac 1
-Xvcm vdd_vcm 0 vcm vcm_gen
+Xvcm vdd_vcm 0 vcm 0 vcm_gen
 Xfilter vdd 0 vwell vdrv supply_filter
 
 * mean load of the nine shifters on vdrv, and well leakage

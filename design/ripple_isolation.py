@@ -20,6 +20,8 @@ BEFORE = "de9d3f1"
 TEMPLATE = "design/ripple_isolation.sp"
 NEED = ["vout", "t_open", "t_hold", "dvbe_open", "dvbe_hold", "vbe_hold", "ve_hold", "vsum_hold",
         "dvbe_swing", "vbe_swing"]
+# pins of the analog top added after that design, in their order
+LATER_PINS = ["reset", "pd", "park"]
 # mid code, because the shift barely depends on the trim
 CODE = 16
 
@@ -125,10 +127,23 @@ def design_source(corner, design):
         raise SimulationError(f"unknown design {design}")
     if "scbandgap.spice" not in texts:
         raise SimulationError(f"{design} has no scbandgap.spice")
-    top = texts.pop("scbandgap.spice").splitlines()
+    top = with_later_pins(texts.pop("scbandgap.spice").splitlines())
     netlist = folder / "cells.spice"
     netlist.write_text("\n".join(texts[name] for name in sorted(texts)) + "\n")
     return top, netlist
+
+
+def with_later_pins(top):
+    """An older top given the reset and power-down pins that benches/macro.inc passes, left open."""
+    header = next(i for i, line in enumerate(top) if re.match(r"\.subckt\s+scbandgap\s", line))
+    words = top[header].split()
+    previous = "phi2d"
+    for pin in LATER_PINS:
+        if pin not in words:
+            words.insert(words.index(previous) + 1, pin)
+        previous = pin
+    top[header] = " ".join(words)
+    return top
 
 
 def isolation_deck(corner, top, netlist, group, params):

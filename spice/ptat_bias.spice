@@ -1,4 +1,4 @@
-.subckt ptat_bias vdd vss vb1 vb2 vbd ve iota iloop
+.subckt ptat_bias vdd vss vb1 vb2 vbd ve iota iloop pd pdb
 
 * delta-vbe core, 1 and 8 units
 XQA vss vss ea sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -43,12 +43,21 @@ XMPL yl pg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=5 as=0.725 ad=0.725 ps=5
 XMPCL iloop pc yl vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
 
 * start-up, off once na rises
-XMSU1 su1 vss vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ 0.4 uA standing pull-up
-XMSU2 su2 vss su1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ 0.4 uA standing pull-up
-XMSU3 su3 vss su2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ 0.4 uA standing pull-up
-XMSU4 sx vss su3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ 0.4 uA standing pull-up
+* The pull-up chain takes its gates from pd rather than vss, so that it draws nothing in power-down.
+XMSU1 su1 pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ 0.4 uA standing pull-up
+XMSU2 su2 pd su1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ 0.4 uA standing pull-up
+XMSU3 su3 pd su2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ 0.4 uA standing pull-up
+XMSU4 sx pd su3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ 0.4 uA standing pull-up
 XMSS sx na vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMS1 pg sx vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ kick size, little overshoot
+
+* power-down
+* na and sx are discharged while off, so that the kick fires again at every wake.
+* The pg pull-up is kept weak: its gate follows vdrv, which lags vdd on a fast supply ramp, and
+* the kick must win while it conducts.
+XMPD_PG pg pdb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=4 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ weak, about 2 uA against the kick's 50 uA with 2 V of lag
+XMPD_NA na pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ long, 50 pA off at ff and 125 C against the 4 uA core
+XMPD_SX sx pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ sx sits low while running, so its leakage is harmless
 
 Cw_pg pg vss 50f $ wire estimate
 Cw_pc pc vss 50f $ wire estimate

@@ -1,4 +1,4 @@
-.subckt scbandgap vdd vss vccd phi1 phi1d phi2 phi2d reset trim0 trim1 trim2 trim3 trim4 vrefp vrefn vcm
+.subckt scbandgap vdd vss vccd phi1 phi1d phi2 phi2d reset pd park trim0 trim1 trim2 trim3 trim4 vrefp vrefn vcm
 
 * filtered rails for the switch wells and the switch drivers
 Xfilter vdd vss vwell vdrv supply_filter
@@ -9,6 +9,10 @@ Xls_p1d vdrv vccd vss phi1d p1d p1db level_shifter
 Xls_p2 vdrv vccd vss phi2 p2 p2b level_shifter
 Xls_p2d vdrv vccd vss phi2d p2d p2db level_shifter
 Xls_rst vdrv vccd vss reset rst rstb level_shifter
+
+* power-down and parking to vdrv levels
+Xls_pd vdrv vccd vss pd off offb level_shifter
+Xls_park vdrv vccd vss park clamp clampb level_shifter
 
 * reset that has lasted, for the ota's common-mode clamp
 XRrst rst rst_slow vss sky130_fd_pr__res_high_po w=0.35 l=536 $ 500 kohm, with the cap a 1 us delay that a bench's 300 ns reset never reaches
@@ -22,12 +26,12 @@ Xls_t3 vdrv vccd vss trim3 t3 t3b level_shifter
 Xls_t4 vdrv vccd vss trim4 t4 t4b level_shifter
 
 * bias, diodes and common mode
-Xbias vdd vss vb1 vb2 vbd ve iota iloop ptat_bias
-Xdiodes vdd vss vb1 vb2 vbd ve vcm iloop vbe_gen
-Xvcm vdd vss vcm vcm_gen
+Xbias vdd vss vb1 vb2 vbd ve iota iloop off offb ptat_bias
+Xdiodes vdd vss vb1 vb2 vbd ve vcm iloop off vbe_gen
+Xvcm vdd vss vcm off vcm_gen
 
 * sump feeds back to vrefp, so it is the inverting input of that side
-Xota vdd vss sumn sump vrefp vrefn vcm iota p1 p1b p2 p2b rst rst_slow fd_ota
+Xota vdd vss sumn sump vrefp vrefn vcm iota p1 p1b p2 p2b rst rst_slow clamp fd_ota
 Xcore vss vwell vb1 vb2 ve vcm sump sumn vrefp vrefn p1 p1b p1d p1db p2d p2db
 + t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b sc_core
 Xroute vss sump sumn vrefp vrefn p1 p1b p2 p2b summing_route
@@ -46,6 +50,9 @@ Cw_p2 p2 vss 20f
 Cw_p2b p2b vss 20f
 Cw_p2d p2d vss 30f
 Cw_p2db p2db vss 30f
+Cw_off off vss 40f
+Cw_offb offb vss 10f
+Cw_clamp clamp vss 20f
 .ends scbandgap
 
 * Summing-node route from sc_core to fd_ota, estimated until it is drawn. Assumed: sump and sumn on

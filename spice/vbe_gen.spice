@@ -1,4 +1,4 @@
-.subckt vbe_gen vdd vss vb1 vb2 vbd ve vcm iloop
+.subckt vbe_gen vdd vss vb1 vb2 vbd ve vcm iloop pd
 
 * q1, 32 units at 0.5 uA each
 * 16 uA a leg keeps each diode node near 1.6 kohm, because its resistance in series with ct slows phi2 settling.
@@ -382,6 +382,10 @@ XCE12 ve vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCE13 ve vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCE14 ve vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCE15 ve vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* power-down clamps
+XMPD_VE ve pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 70 pA off at ff and 125 C against the 8 uA pull-up
+XMPD_VBD vbd pd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ 70 pA off at ff and 125 C against the 3 uA dummy leg
 
 Cw_ctb vbd vss 5f $ mim bottom plate
 Cw_cbb ve vss 5f $ mim bottom plate

@@ -1,7 +1,8 @@
-.subckt vcm_gen vdd vss vcm
+.subckt vcm_gen vdd vss vcm pd
 
-* divider, four equal segments a leg
-XRU1 vdd vu1 vss sky130_fd_pr__res_high_po w=0.35 l=70 $ 2 x 260 kohm keeps it near 6 uA
+* divider, four equal segments a leg, opened at the top in power-down
+XMPD top pd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 as=23.2 ad=23.2 ps=160.58 pd=160.58 $ 170 ohm, vcm 0.5 mV below the plain divider; l=1 keeps it at 40 pA off at ff and 125 C
+XRU1 top vu1 vss sky130_fd_pr__res_high_po w=0.35 l=70 $ 2 x 260 kohm keeps it near 6 uA
 XRU2 vu1 vu2 vss sky130_fd_pr__res_high_po w=0.35 l=70
 XRU3 vu2 vu3 vss sky130_fd_pr__res_high_po w=0.35 l=70
 XRU4 vu3 vcm vss sky130_fd_pr__res_high_po w=0.35 l=70
