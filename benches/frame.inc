@@ -9,6 +9,13 @@ Bclk clk_src 0 v = time < clk_stop ? v(clk_run) : 0
 Rclk clk_src clk 50
 Rrst rst_src rst_n 50
 
+* en stays high unless a deck sets when it falls (en_off) and rises again (en_on); en_start=0 holds it low from the start
+.param en_start=1
+.param en_off=1
+.param en_on=1.5
+Ven en_src 0 pwl(0 {en_start*vdd_logic} {en_off} {en_start*vdd_logic} {en_off+2n} 0 {en_on} 0 {en_on+2n} {vdd_logic})
+Ren en_src en 50
+
 * trim code on the static pins
 Vt0 trim0_src 0 {vdd_logic*(floor(code/1)-2*floor(code/2))}
 Vt1 trim1_src 0 {vdd_logic*(floor(code/2)-2*floor(code/4))}
@@ -21,7 +28,7 @@ Rt2 trim2_src trim2 1k
 Rt3 trim3_src trim3 1k
 Rt4 trim4_src trim4 1k
 
-Xmacro vdd 0 vccd clk rst_n trim0 trim1 trim2 trim3 trim4 vrefp vrefn vcm phi1 phi2 scbandgap_macro
+Xmacro vdd 0 vccd clk rst_n en trim0 trim1 trim2 trim3 trim4 vrefp vrefn vcm phi1 phi2 scbandgap_macro
 * the adc has its own supply, so that i(vdd) is the reference's alone
 * adc_start and adc_ramp, when a deck sets them, ramp it with vdd; by default it is steady
 .param adc_start={vdd}

@@ -1,4 +1,4 @@
-startup: phi2 samples to 40 us after reset release, from a vdd ramp or from a reset held at the operating point
+startup: phi2 samples after reset release or after a wake, from a vdd ramp, a reset held at the operating point or the off state
 
 * KLU takes about a tenth off the run against Sparse 1.3, with the same output to 1 uV (vref at
 * tt, back to back: 81.1 s against 91.5 s of analysis, 1.228227 V both). Only .noise needs Sparse.
@@ -9,7 +9,12 @@ startup: phi2 samples to 40 us after reset release, from a vdd ramp or from a re
 .param vdd_start=0
 .param t_release={ramp*3.0/vdd}
 .csparam t_release={t_release}
-.csparam t_stop={t_release+40u}
+
+* samples are taken from t_from, reset release unless a wake run sets it to the en edge
+.param t_from={t_release}
+.param run_after=40u
+.csparam t_from={t_from}
+.csparam t_stop={t_from+run_after}
 .include spice/scbandgap.spice
 .include benches/macro.inc
 .include benches/adc_load.inc
@@ -34,11 +39,15 @@ let half = 0.5*v(vccd)[0]
 let vd = v(vrefp)-v(vrefn)
 echo "t_release_s = $&t_release"
 
-* every phi2 that ends before the run does; the first falls about 1.8 us after release
-let count = floor((t_stop-t_release-1.9u)/2u)+1
+* every phi2 that ends after t_from, counted on the saved waveform first because a failed meas keeps its old value
+let n = length(time)
+let high = (v(phi2) gt half)*(time gt t_from)
+let falls = high[0,n-2]-high[1,n-1]
+let count = floor(mean(falls gt 0.5)*(n-1)+0.5)
+echo "samples = $&count"
 let k = 1
 while k <= count
-  meas tran t_k when v(phi2)=$&half fall=$&k
+  meas tran t_k when v(phi2)=$&half fall=$&k td=$&t_from
   meas tran v_k find vd at=$&t_k
   echo "sample_t_s = $&t_k"
   echo "sample_v_v = $&v_k"
