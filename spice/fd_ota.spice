@@ -3,12 +3,14 @@ Xcore vdd vss inp inn outp outn ibias cmc fd_ota_core
 Xcmfb vdd vss outp outn cmc vcm ibias p1 p1b p2 p2b rst rst_slow fd_ota_cmfb
 
 * parking clamps
-* Held from power-down until the bias is up again at wake. The summing-node pair is the smallest that
-* holds them, because its leakage at ff and 125 C and the park line's coupling land on sump and sumn.
+* Held from power-down until the bias is up again at wake. The summing-node pair is kept small, because
+* its leakage at ff and 125 C and the park line's coupling land on sump and sumn. vbp and vcp get no
+* clamp: a pull-up on vbp let the folding nodes fall to vss in a long sleep, and at wake their step
+* coupled vcp about 1 V above vdd.
 XMpark_inp inp park vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ 50 pA off at ff and 125 C
 XMpark_inn inn park vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ 50 pA off at ff and 125 C
-XMpark_outp outp park vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ about 1 kohm, holds an output near 0.1 V against its folding source while the bias is up and park still high
-XMpark_outn outn park vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ about 1 kohm, holds an output near 0.1 V against its folding source while the bias is up and park still high
+XMpark_outp outp park vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ about 1 kohm, holds an output under 0.3 V against its folding source while the bias is up and park still high
+XMpark_outn outn park vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ about 1 kohm, holds an output under 0.3 V against its folding source while the bias is up and park still high
 XMpark_cmc cmc park vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ small, so little charge reaches cmc at release
 .ends
 
