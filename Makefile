@@ -97,7 +97,7 @@ CROSSINGS := ss_cold_hv,ff_hot_lv,ss_rc_low,ff_rc_high
 CROSSING_BENCHES := bias loop ota_gain level_shifter switch rails
 RIPPLE_CROSSINGS := ss_rc_low,ff_rc_high
 
-.PHONY: crossings spread first-sample
+.PHONY: crossings spread first-sample wake-bias
 crossings: rtl layout
 	signoff sim design/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 3
 	signoff sim design/crossings.toml ripple --corner $(RIPPLE_CROSSINGS) -j 1
@@ -105,6 +105,11 @@ crossings: rtl layout
 # the first phi2 samples after reset against the settled output, at the drift temperatures of each corner
 first-sample: rtl layout
 	signoff sim design/design.toml first_sample --corner tt,ss_cold,ff_hot --at temp=-40,1.25,42.5,83.75,125 -j 4
+
+# the bias, diode nodes and vcm after a wake, with park released two frames after pd and held throughout
+wake-bias: layout
+	signoff sim design/design.toml wake_bias --corner tt,ss_cold,ff_hot -j 3
+	signoff sim design/design.toml wake_bias --corner tt,ss_cold,ff_hot --at park_delay=100u -j 3
 
 # untrimmed output at mid code over 30 fixed-seed mismatch samples at tt, and the codes it implies
 spread: rtl layout

@@ -24,10 +24,10 @@ The whole reference is hand-written SPICE at transistor level. The phase generat
 
 | block | file | function |
 |---|---|---|
-| ptat_bias | spice/ptat_bias.spice | ΔVbe over res_high_po, cascoded PMOS mirrors, start-up leg that shuts off |
-| vbe_gen | spice/vbe_gen.spice | Q1 and Q2 at 0.5 µA a unit, dummy leg, resistive midpoint and loop amplifier that hold ve |
-| fd_ota | spice/fd_ota.spice | folded cascode, 100 µA tail, 50 µA branches, Castello SC common-mode feedback |
-| vcm_gen | spice/vcm_gen.spice | VDD/2 from a res_high_po divider, filtered by 8 pF |
+| ptat_bias | spice/ptat_bias.spice | ΔVbe over res_high_po, cascoded PMOS mirrors, start-up leg that shuts off; off and re-armed on pd |
+| vbe_gen | spice/vbe_gen.spice | Q1 and Q2 at 0.5 µA a unit, dummy leg, resistive midpoint and loop amplifier that hold ve; ve and vbd clamped to vss on pd |
+| fd_ota | spice/fd_ota.spice | folded cascode, 100 µA tail, 50 µA branches, Castello SC common-mode feedback, inputs, outputs and cmc clamped to vss on park |
+| vcm_gen | spice/vcm_gen.spice | VDD/2 from a res_high_po divider, filtered by 8 pF, opened at the top on pd |
 | sc_core | spice/sc_core.spice | Cf of 10 and Ct of 49 units of 200 fF a side, 5-bit trim on the drive plates, transmission gates |
 | supply_filter | spice/supply_filter.spice | RC-filtered rails for the switch wells (vwell) and the sc_core level shifters (vdrv) |
 | level_shifter | spice/level_shifter.spice | 1.8 V to vdd, true and complement outputs |
@@ -114,6 +114,8 @@ The project's own rows, from the same run:
 
 least_drift_code is missed and stands in signoff/pending. Three of the five parts at tt lie 0.79 code from their least-drift code, two above and one below. The trim chooses an integer code that brings the output at 27 C to the target, while mismatch of Veb moves each part's least-drift code on its own, here from 17.21 to 18.00. The average over the parts, 0.11 code, is what a stale target moves, and least_drift_code_mean bounds it. With the target that was left from the schematic before sc_core was drawn, every part read about a code low (doc/failures/trim-stale-target.rst). doc/startup.rst gives the start-up runs, the long reset and the well figures.
 
+The analog top also takes pd and park, which turn its bias off and clamp its floating nodes to vss while the macro sleeps (doc/power_down.rst). The project row off_current bounds the supply current after a 1 ms sleep to 1 µA at tt, and off_current_corners prints it at every corner: 0.0144, 0.0110 and 0.0802 µA at tt, ss_cold and ff_hot (`signoff sim signoff/scbandgap.toml off` on revision 881d60a, schematic with sc_core extracted), not yet from a CI run. The phase generator does not drive pd and park yet, and benches/macro.inc ties them to vss.
+
 sc_core's own configuration (`signoff run signoff/sc_core.toml`, extracted) gave SIGNOFF PASS in the same run: trim_step 0.033, 0.064 and 0.019 of a step at tt, ss_cold and ff_hot (limit 0.5), and phase_coupling_balance 0.069 fF (limit 1 fF).
 
 The datasheet target is 1.23220 V at 27 C and 3.3 V, with a step of +2.2695 mV a code, from `make datasheet-target` on revision 7c182fe at tt with sc_core extracted (least box drift of 22.1 ppm/C at code 17.71). It replaced 1.23439 V, which came from the schematic before sc_core was drawn. The vb1/vb2 mirror gives σ(I1/I2) = 0.11 % over 20 fixed-seed samples at tt (`make match`). Over 30 fixed-seed mismatch samples at tt the untrimmed output at mid code was 1.22835 V with σ = 0.77 mV on revision 2ff5783, before the OTA and its ADC load changed (`make spread`, doc/spread.rst), which needed codes 18 to 20 at ±3σ.
@@ -160,7 +162,7 @@ make test
 
 CI runs .ci/run, which installs the system packages it uses, builds the phase generator from source and runs `make test`. Every make target that simulates first builds what it simulates (the phase generator, the layout of sc_core and the Python environment). `make test` takes FLOW_HOME from the environment or else /opt/orfs/flow, and stops with one line that names a missing tool, a PDK_ROOT that does not hold the sky130A kit, or a FLOW_HOME that does not hold OpenROAD-flow-scripts.
 
-Runs outside CI, whose figures are recorded in doc/: `make yield` (the datasheet's "Model and trim yield" and doc/yield_drift.png), `make plots` (the datasheet's plots), `make crossings` (doc/crossings.rst), `make spread` (doc/spread.rst), `make ripple-isolation` and `make ripple-sweep` (the failure note "Output shift under supply ripple"), `make first-sample` (the first three φ2 samples after reset against the settled output, at each corner's drift temperatures), `make match`, `make diodes`, `make level-shifter` and `make datasheet-target`. The runs outside CI are configured in design/design.toml and design/crossings.toml, with their decks and scripts beside them. benches/ holds what CI runs, with the shared Python of the command benches in benches/lib. `make logic` runs phase_gen's testbench and reset test on the RTL (or on a netlist given as NETLIST=), and `make flow` runs the stock OpenROAD flow into build/flow, whose routed netlist is build/flow/results/sky130hd/phase_gen/base/6_final.v.
+Runs outside CI, whose figures are recorded in doc/: `make yield` (the datasheet's "Model and trim yield" and doc/yield_drift.png), `make plots` (the datasheet's plots), `make crossings` (doc/crossings.rst), `make spread` (doc/spread.rst), `make ripple-isolation` and `make ripple-sweep` (the failure note "Output shift under supply ripple"), `make first-sample` (the first three φ2 samples after reset against the settled output, at each corner's drift temperatures), `make wake-bias` (doc/power_down.rst), `make match`, `make diodes`, `make level-shifter` and `make datasheet-target`. The runs outside CI are configured in design/design.toml and design/crossings.toml, with their decks and scripts beside them. benches/ holds what CI runs, with the shared Python of the command benches in benches/lib. `make logic` runs phase_gen's testbench and reset test on the RTL (or on a netlist given as NETLIST=), and `make flow` runs the stock OpenROAD flow into build/flow, whose routed netlist is build/flow/results/sky130hd/phase_gen/base/6_final.v.
 
 ## Tools
 
