@@ -174,6 +174,8 @@ The clean-clone run of .ci/run on revision 9d15ec4, with an empty HOME, took 163
 
 The longest benches are the start-up bench (18 whole-circuit runs, 40 µs after reset release each, the 10 µs ramp 49 µs in all), the ripple bench (39 runs at a 1.1 ns step) and the trim bench (105 runs). One whole-circuit run from the reset state to the third φ2 sample (`make vref` at tt in a fresh clone, the layout of sc_core included) took 38.6 s of CPU on one thread. Each whole-circuit deck runs exactly one transient, because the Icarus co-simulation cannot be restarted in one ngspice process. The trim, drift, line and start-up reference runs read the second φ2 after reset, which lies within 87 µV of the sixth at every corner and drift temperature, 0.007 % of the output and 4 % of a trim step (`make first-sample` on the circuit of revision 9d15ec4, design/first_sample.sp, schematic with sc_core extracted).
 
+The off bench, one static transient of 1 ms, takes about 9 s of CPU a corner (`signoff sim signoff/scbandgap.toml off --corner tt` under `/usr/bin/time` on revision d4de74e, with the extraction of sc_core).
+
 This change lengthened the start-up runs to 40 µs after release, added the long-reset run and added the model_trimmed bench, which runs the production trim and the five drift temperatures at each corner. None of it was paid for by a shorter bench. Each row of the specification names the bench that prints its figure, so the trimmed benches (trim, line, ripple, settle, startup, current and noise) cannot share one production trim and each still runs its own.
 
 ## Open items
