@@ -97,7 +97,7 @@ CROSSINGS := ss_cold_hv,ff_hot_lv,ss_rc_low,ff_rc_high
 CROSSING_BENCHES := bias loop ota_gain level_shifter switch rails
 RIPPLE_CROSSINGS := ss_rc_low,ff_rc_high
 
-.PHONY: crossings spread first-sample wake-bias
+.PHONY: crossings spread first-sample wake-bias cycling
 crossings: rtl layout
 	signoff sim design/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 3
 	signoff sim design/crossings.toml ripple --corner $(RIPPLE_CROSSINGS) -j 1
@@ -110,6 +110,10 @@ first-sample: rtl layout
 wake-bias: layout
 	signoff sim design/design.toml wake_bias --corner tt,ss_cold,ff_hot -j 3
 	signoff sim design/design.toml wake_bias --corner tt,ss_cold,ff_hot --at park_delay=100u -j 3
+
+# ten power-down and wake cycles in one co-simulation at tt, off times 2 to 200 us, about an hour of CPU
+cycling: rtl layout
+	signoff sim design/design.toml cycling --corner tt
 
 # untrimmed output at mid code over 30 fixed-seed mismatch samples at tt, and the codes it implies
 spread: rtl layout

@@ -36,6 +36,10 @@ XMdiode_cn vcn vcn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.6 l=5 as=0.464 ad=0.
 XCbypass_vbp_1 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 2 pF, with the source gates 50 times the line's 0.13 pF to vss
 XCbypass_vbp_2 vbp vdd sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
+* The reference cascode sits in its own well, ref_a, which its gate alone moves quickly. A step of vcp
+* at a wake from the off state pulled ref_a 0.35 V below vbp and opened vbp's drain junction to it.
+XCref_a ref_a vbp sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF against the cascode's 0.2 pF gate, so ref_a follows vbp
+
 * input pair and tail
 XMtail tail ibias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=2 nf=10 as=34.8 ad=29 ps=243.48 pd=202.9 $ 100 uA, gm for phi2 settling with the adc load at its corner, held by the phi1 margin
 XMin_p fold_n inp tail vss sky130_fd_pr__nfet_g5v0d10v5 w=240 l=1 nf=10 as=41.76 ad=34.8 ps=291.48 pd=242.9 $ near weak inversion, gm 0.95 mS
