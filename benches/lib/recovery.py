@@ -92,8 +92,13 @@ def wake_run(corner, code, label):
     need = ["t_release_s", "cmc_release_v", "cmc_end_v"]
     need += [f"well_{name}_{unit}" for name in WAKE_TERMINALS for unit in ("v", "t_s")]
     if label == "wake_2us":
-        lines += ["meas tran t_off when v(xmacro.pdl)=$&half rise=1", 'echo "t_off_s = $&t_off"']
-        need.append("t_off_s")
+        # charge from vdd over the 20 us after en rises, for the average current of a duty cycle
+        wake_end = float(params["en_on"]) + 20e-6
+        saves.append("save i(vdd)")
+        lines += ["meas tran t_off when v(xmacro.pdl)=$&half rise=1", 'echo "t_off_s = $&t_off"',
+                  f"meas tran q_wake integ i(vdd) from={params['en_on']} to={wake_end:g}",
+                  "let wake_charge = -q_wake*1e9", 'echo "wake_charge_nc = $&wake_charge"']
+        need += ["t_off_s", "wake_charge_nc"]
     text = add_control(deck(corner, "benches/startup.sp", params=params), before=saves, after=lines)
     if label in WAKE_STATES:
         text = initial_conditions(text, WAKE_STATES[label], corner)
@@ -122,6 +127,7 @@ def wake_figures(wakes, reference, failures, summary):
         yield f"last_error_{label}_mv", (values[-1] - reference) * 1e3
         if "t_off_s" in found:
             yield f"{label}_off_us", (start - found["t_off_s"]) * 1e6
+            yield f"{label}_charge_nc", found["wake_charge_nc"]
         try:
             times_found[label] = settle_time(times, values, reference, TOLERANCE, start)
         except MeasureError as failure:
