@@ -40,7 +40,11 @@ Pins
    * - rst_n
      - input
      - 1.8 V
-     - asynchronous reset, active low, holds φ1 and φ1D high and φ2 and φ2D low
+     - asynchronous reset, active low, holds φ1 and φ1D high and φ2 and φ2D low; low for at least three clock periods with clk running
+   * - en
+     - input
+     - 1.8 V
+     - enable, active high; low powers the macro down at the next frame boundary (Power-down)
    * - trim[4:0]
      - input
      - 1.8 V, static
@@ -120,7 +124,7 @@ The ratings come from the voltage ranges over which the kit's device models are 
      - 1.95
      - V
      - 1.8 V core devices
-   * - clk, rst_n, trim[4:0]
+   * - clk, rst_n, en, trim[4:0]
      - −0.3
      - vccd + 0.3, at most 1.95
      - V
@@ -186,14 +190,14 @@ The nominal column is the part without mismatch at tt. The worst column is the f
    * - trim error
      - 27 C, 3.3 V, after the production trim
      - 
-     - 0.093
+     - 0.088
      - 0.25
      - %
      - CI, five samples a corner
    * - temperature drift, box method
      - −40, 1.25, 42.5, 83.75 and 125 C
      - 22.8
-     - 28.1
+     - 26.9
      - 40 (25 stretch)
      - ppm/C
      - plots (nominal), CI (five samples a corner)
@@ -213,29 +217,29 @@ The nominal column is the part without mismatch at tt. The worst column is the f
      - CI
    * - supply ripple rejection
      - 100 mV square at 10 MHz, 1 ns edges, worst of ten phases
-     - 1.31
-     - 1.40
+     - 1.22
+     - 1.34
      - 2
      - mV
      - CI
    * - settling error 800 ns after φ2 rises
      - ADC load of 2 pF MIM a side
      - 0.00008
-     - 0.0033
+     - 0.0034
      - 0.01
      - %
      - CI
    * - start-up, 1 µs ramp
      - vdd reaching 3.0 V to every later φ2 sample within 1 mV
      - 7.84
-     - 9.86
+     - 9.81
      - 20
      - µs
      - CI
    * - start-up, 10 µs ramp
      - as above
      - 9.85
-     - 11.81
+     - 9.86
      - 20
      - µs
      - CI
@@ -248,13 +252,41 @@ The nominal column is the part without mismatch at tt. The worst column is the f
      - CI
    * - forward bias of a switch terminal over its well
      - ramps and long reset
-     - 0.171
-     - 0.173
+     - 0.185
+     - 0.193
      - 0.3
      - V
      - CI
+   * - wake-up after 2 µs off
+     - en rising to every later φ2 sample within 1 mV, trimmed
+     - 10.04
+     - 10.04
+     - 20
+     - µs
+     - CI
+   * - wake-up from the bounding off states
+     - as above, summing nodes, outputs and cmc set to vdd or to vss and ve to vss
+     - 12.03
+     - 12.03
+     - 20
+     - µs
+     - CI
+   * - forward bias of a pmos terminal of sc_core or fd_ota over its well
+     - off time and wakes
+     - −0.11
+     - 0.021
+     - 0.3
+     - V
+     - CI
+   * - supply current, powered down
+     - 3.3 V, 27 C, after a 1 ms sleep
+     - 0.014
+     - 0.080 (ff_hot, 125 C)
+     - 1 at tt
+     - µA
+     - CI
    * - supply current
-     - 3.3 V, 27 C, clock and logic rail excluded
+     - en high, 3.3 V, 27 C, clock and logic rail excluded
      - 281.7
      - 
      - 400
@@ -283,8 +315,8 @@ The nominal column is the part without mismatch at tt. The worst column is the f
      - CI
    * - common-mode loop phase margin
      - 
-     - 91.4
-     - 90.8
+     - 91.6
+     - 91.0
      - 45 at least
      - deg
      - CI
@@ -317,6 +349,89 @@ The capacitor network has Cf of 10 units of 200 fF a side and Ct of 49 units plu
 .. image:: settling.png
 
 .. image:: startup.png
+
+Power-down
+----------
+
+With en low the macro draws only leakage. The bias of ptat_bias is off, and with it the OTA, the diode legs and the ve loop, the divider of vcm is open, and the phase generator holds the reset phase state, φ1 and φ1D high and φ2 and φ2D low. The summing nodes, the outputs, the OTA's common-mode control node, ve and vbd are clamped to vss, so nothing floats during a sleep of any length. vrefp, vrefn and vcm are not valid while the macro is off or waking. phi1 stays high and phi2 low throughout, so the ADC sees no φ2 edge until the first frame after the wake.
+
+en passes a two-flop synchroniser on clk. The phase generator goes off only at a frame boundary, so a φ2 is never cut short, and the first frame after a wake starts at a frame boundary and is whole. At a wake the bias starts at once behind the clamps, the clamps release two frames later, and the frames start one frame after that, with the OTA's common-mode node tied to the outputs meanwhile as in a long reset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - event
+     - clock periods of 62.5 ns
+   * - power-down (pd, park and hold rise, phases in the reset state)
+     - at the frame boundary one clock after φ2D falls: the end of the frame in which en fell during counts 0 to 29, else the end of the next (2 to 34 after en falls)
+   * - wake edge W (bias on)
+     - 2 to 3 after en rises
+   * - clamps released
+     - W + 64
+   * - first frame, count 0
+     - W + 96
+   * - first φ2 falls
+     - W + 126, 128 to 129 after en rises (8.0 µs)
+   * - en falling during a wake
+     - off again 2 to 3 after en falls
+
+clk must run while en changes and through the wake. While rst_n is low, the bias and the clamps follow en at once, because there is no frame to protect, and the state that en asks for is loaded on every clock, so rst_n must stay low for at least three clock periods with clk running and en steady. A release with en high starts the frames at once, as it does without the pin, and a release with en low leaves the macro off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - conditions
+     - nominal, tt
+     - worst
+     - limit
+     - unit
+     - source
+   * - wake-up after 2 µs off
+     - en rising to every later φ2 sample within 1 mV, trimmed, after power-down at a frame boundary
+     - 10.04
+     - 10.04
+     - 20
+     - µs
+     - CI
+   * - wake-up from the bounding off states
+     - as above, from the off state with summing nodes, outputs and cmc at vdd or at vss and ve at vss
+     - 12.03
+     - 12.03
+     - 20
+     - µs
+     - CI
+   * - supply current, off
+     - 3.3 V, 27 C, 1 ms after power-down
+     - 0.014
+     - 0.080 at ff_hot
+     - 1 at tt
+     - µA
+     - CI
+   * - charge drawn in the first 20 µs of a wake
+     - 3.3 V, 27 C
+     - 6.41
+     - 8.59 at ff_hot
+     - 
+     - nC
+     - CI
+   * - vcm within 1 mV of its level
+     - after the wake edge, long sleep
+     - 14.9
+     - 17.6 at ss_cold
+     - 
+     - µs
+     - wake-bias
+
+The off current falls after power-down as the OTA's folding sources turn off with their bias line, about 16 pC/t, 0.68 µA 25 µs after power-down at tt and 33 nA after 400 µs, about 0.1 nC in all (doc/power_down.rst, the off bench on revision 881d60a). The en path adds two level shifters, whose latches draw no static current, and clamp and enable switches, and the supply current with en high is 281.677 µA against 281.679 µA without them (vref at mid code, tt, revisions 1cbe620 and 0f0ddfc).
+
+For a converter that raises en for a window T_en every period P, the mean supply current at 3.3 V and 27 C is
+
+   I = [Q_wake + I_on (T_en − 20 µs + 1 µs) + Q_tail] / P + I_off
+
+with Q_wake = 6.41 nC for the first 20 µs, I_on = 281.7 µA, I_off = 0.014 µA, Q_tail = 0.1 nC, and 1 µs for the mean wait to the frame boundary after en falls. A window of 100 µs, 20 µs of wake and 80 µs of conversion, gives 2.95 µA at a period of 10 ms (1 % duty) and 29.3 µA at 1 ms (10 % duty).
+
+CYCLING_PLACEHOLDER
 
 Trim
 ----
@@ -361,7 +476,7 @@ N follows from the noise estimate of one φ2 sample, 346 µVrms at tt and 428 µ
 
 A part that needs a code beyond 0 or 31 is read at the end code and binned on that reading. It fails with the reason when no code brings it within 0.25 %.
 
-The 20 % bound on the measured step holds the step's own spread with margin. The steps measured by the trim in CI lie 0.5 % below to 3.9 % above the datasheet's step over the three corners and five mismatch samples a corner. One code step of the drawn trim capacitors is within 6.4 % of the nominal step at every corner (sc_core's trim_step row), and the reading noise gives a step measured over one code a σ of 1.6 %. A step further off means a wrong reading or a trim pin that was not applied, so the trim is refused rather than binned.
+The 20 % bound on the measured step holds the step's own spread with margin. The steps measured by the trim in CI lie 0.5 % below to 3.8 % above the datasheet's step over the three corners and five mismatch samples a corner. One code step of the drawn trim capacitors is within 6.4 % of the nominal step at every corner (sc_core's trim_step row), and the reading noise gives a step measured over one code a σ of 1.6 %. A step further off means a wrong reading or a trim pin that was not applied, so the trim is refused rather than binned.
 
 A missing, garbled, non-finite or implausible reading (outside 1.0 to 1.45 V), a measured step out of its bound, an unusable measurement command and a missing or garbled datasheet file each refuse the trim.
 
@@ -377,9 +492,9 @@ A missing, garbled, non-finite or implausible reading (outside 1.0 to 1.45 V), a
    * - 2
      - trim refused (bad reading, measured step out of bound, datasheet or command), with a one-line reason on stderr
 
-The target is the typical design's output at 27 C at the code of least box drift, 1.23220 V at code 17.71 (22.1 ppm/C), written by ``make datasheet-target`` on revision 7c182fe with sc_core extracted. It is regenerated whenever a change of the design moves it. The codes found in CI were 16 to 19.
+The target is the typical design's output at 27 C at the code of least box drift, 1.23220 V at code 17.71 (22.1 ppm/C), written by ``make datasheet-target`` on revision 7c182fe with sc_core extracted. It is regenerated whenever a change of the design moves it. The codes found in CI were 17 to 19.
 
-CI checks the target against the present design. From the trim bench's five temperatures at tt and five mismatch samples, it finds the code of least box drift of each trimmed part, taking the step at each temperature as PTAT from the step that the trim measured at 27 C (step(T) = step(27 C)·(T + 273.15)/300.15). The project row least_drift_code_mean bounds the mean, over the five parts, of that code less the code chosen to 0.75 code, and reads 0.11 code. With the target that was left from the schematic before sc_core was drawn, the parts read about a code low (doc/failures/trim-stale-target.rst). The row least_drift_code bounds each part's offset to 0.75 code as well, and is missed: three of the five parts lie 0.79 code off, because mismatch of Veb moves each part's least-drift code apart from the code that trims its output at 27 C (17.21 to 18.00 in these parts). The model gives the same picture, with 74 to 82 % of its parts within 0.75 code (below).
+CI checks the target against the present design. From the trim bench's five temperatures at tt and five mismatch samples, it finds the code of least box drift of each trimmed part, taking the step at each temperature as PTAT from the step that the trim measured at 27 C (step(T) = step(27 C)·(T + 273.15)/300.15). The project row least_drift_code_mean bounds the mean, over the five parts, of that code less the code chosen to 0.75 code, and reads 0.17 code. With the target that was left from the schematic before sc_core was drawn, the parts read about a code low (doc/failures/trim-stale-target.rst). The row least_drift_code bounds each part's offset to 0.75 code as well, and is missed: one of the five parts lies 0.88 code off, and the others within −0.46 to 0.67 code, because mismatch of Veb moves each part's least-drift code apart from the code that trims its output at 27 C (17.54 to 18.05 in these parts). The model gives the same picture, with 74 to 82 % of its parts within 0.75 code (below).
 
 Model and trim yield
 --------------------
@@ -496,7 +611,7 @@ The model's untrimmed σ at tt (0.90 mV) is above the 0.77 mV of the whole circu
 Phase generator
 ---------------
 
-phase_gen is synthesisable SystemVerilog (rtl/phase_gen.sv), a 5-bit frame counter with the four phases decoded from its next count into flip-flops.
+phase_gen is synthesisable SystemVerilog (rtl/phase_gen.sv), a 5-bit frame counter with the four phases decoded from its next count into flip-flops, a two-flop synchroniser on en and a power state of three flops that drive pd (bias off), park (clamps on) and hold (the analog reset).
 
 .. list-table::
    :header-rows: 1
@@ -522,7 +637,38 @@ phase_gen is synthesisable SystemVerilog (rtl/phase_gen.sv), a 5-bit frame count
      - 31
      - Cf to the outputs, Ct swapped
 
-Its self-checking testbench (rtl/tb/phase_gen_tb.sv) compares every output at every clock against a reference model of the table over four frames, a reset asserted mid-frame and four more frames, and checks one clock of non-overlap at every edge. The reset test (rtl/tb/phase_gen_reset_tb.sv) counts unknown outputs after a reset from power-up and after one asserted mid-frame. Both pass on the RTL and on the routed netlist with the cell library's Verilog models, with no mismatch and no unknown output (CI). The stock OpenROAD flow on sky130hd (flow/flow.py, ``make flow``) routes it with no violation and times it with a 5 % derate on the routed layout with its extracted parasitics; the slack below is from CI.
+.. list-table::
+   :header-rows: 1
+
+   * - state
+     - pd
+     - park
+     - hold
+     - phases
+   * - running
+     - 0
+     - 0
+     - 0
+     - as the table above
+   * - off
+     - 1
+     - 1
+     - 1
+     - reset levels
+   * - wake, first two frames
+     - 0
+     - 1
+     - 1
+     - reset levels
+   * - wake, third frame
+     - 0
+     - 0
+     - 1
+     - reset levels
+
+hold is rst_n inverted or the power state's own flop, so that the analog reset still falls exactly as rst_n rises. While rst_n is low, pd and park are the inverse of en, and the power state loads what the synchronised en asks for on every clock. That multiplexer can give a pulse of about 0.33 ns on pd at the release of reset in the routed netlist (doc/failures/phase_gen-reset-multiplexer-pulse.rst).
+
+Its self-checking testbench (rtl/tb/phase_gen_tb.sv) compares every output at every clock against a reference model of its own, frames and power state alike. It drops en at each of the 32 counts of the frame, with off times shorter than the synchroniser and wakes that en aborts, and checks that every φ2 lasts 14 clock periods and every φ2D 15, one clock of non-overlap at every edge, no phase edge while the macro is off or waking, and the first frame exactly three frames after the wake edge. The reset test (rtl/tb/phase_gen_reset_tb.sv) counts unknown outputs, pd, park and hold included, from the first assertion of reset, over a reset from power-up, one asserted mid-frame, and en changed before reset, while it is held and after its release. Both pass on the RTL and on the routed netlist with the cell library's Verilog models, with no mismatch and no unknown output (CI). The stock OpenROAD flow on sky130hd (flow/flow.py, ``make flow``) routes it with no violation and times it with a 5 % derate on the routed layout with its extracted parasitics; the slack below is from CI.
 
 .. list-table::
    :header-rows: 1
@@ -531,11 +677,13 @@ Its self-checking testbench (rtl/tb/phase_gen_tb.sv) compares every output at ev
      - slow (ss, −40 C, 1.60 V)
      - fast (ff, 100 C, 1.95 V)
    * - setup slack (ns)
-     - 37.05
-     - 37.29
+     - 14.68
+     - 16.42
    * - hold slack (ns)
-     - 0.166
-     - 0.238
+     - 0.237
+     - 0.149
+
+The setup slack was 37 ns before en was added. The worst path now runs from rst_n through the multiplexer of pd to its output, and it takes both the 25 ns input delay of rst_n and the 20 ns output delay that the SDC gives every output.
 
 Layout
 ------
@@ -547,7 +695,7 @@ sc_core, the capacitor array and its switches, is drawn by layout/sc_core.tcl fr
 Open items
 ----------
 
-Every row of the specification is met. The project row least_drift_code is missed, as given under Trim, and stands in the pending list. Two stretch rows are missed and gate nothing: the box drift reaches 28.1 ppm/C at ss_cold against the 25 ppm/C stretch, and the noise estimate reaches 428 µVrms at ff_hot against 400 µVrms. Curvature of Veb dominates the drift and is not corrected in this design.
+Every row of the specification is met, and so is every project row of power-down. The project row least_drift_code is missed, as given under Trim, and stands in the pending list. Two stretch rows are missed and gate nothing: the box drift reaches 26.9 ppm/C at ff_hot and 25.6 ppm/C at ss_cold against the 25 ppm/C stretch, and the noise estimate reaches 428 µVrms at ff_hot against 400 µVrms. Curvature of Veb dominates the drift and is not corrected in this design.
 
 Runs
 ----
@@ -558,7 +706,9 @@ Runs
    * - source
      - run
    * - CI
-     - the clean-clone .ci/run on revision 9d15ec4, `signoff run signoff/scbandgap.toml`, SIGNOFF OPEN with least_drift_code the one open row
+     - the clean-clone .ci/run on revision 78d9906, `signoff run signoff/scbandgap.toml`, SIGNOFF OPEN with least_drift_code the one open row
+   * - wake-bias
+     - ``make wake-bias`` on revision 55397e6 (doc/power_down.rst), the analog blocks driven by sources
    * - target
      - ``make datasheet-target`` on revision 7c182fe at tt (trim/datasheet.toml)
    * - spread

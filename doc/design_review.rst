@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before any design work, by reading the specification, the locked limits and the plan and working concrete cases by hand from the kit's models. A second reading of the plan and the specification added the cases S1 to S3. Neither round simulated anything. The first build was then read at review as a designer would (its netlists, benches, a clean clone's CI run and the waveforms of a mid-code run at ss_cold and of a ripple run at tt), and the changes that followed it were reviewed once more. That round added T1 to T7. The signed-off build, with sc_core drawn and extracted, was read once more through its netlists, benches, command scripts, model, trim script, datasheet and CI logs, and that round added U1 to U12. The table gives each case that held, the fix taken, and the run that now covers it. Every run named here is a schematic simulation, with sc_core extracted from U1 on.
+The plan was reviewed once before any design work, by reading the specification, the locked limits and the plan and working concrete cases by hand from the kit's models. A second reading of the plan and the specification added the cases S1 to S3. Neither round simulated anything. The first build was then read at review as a designer would (its netlists, benches, a clean clone's CI run and the waveforms of a mid-code run at ss_cold and of a ripple run at tt), and the changes that followed it were reviewed once more. That round added T1 to T7. The signed-off build, with sc_core drawn and extracted, was read once more through its netlists, benches, command scripts, model, trim script, datasheet and CI logs, and that round added U1 to U12. The plan for the modes beyond the specification was reviewed once more, which gave V1 to V5. V2, V3 and V5 concern power-down and are built. V1 and V4 concern the temperature frame and the curvature correction, which are not built yet, and are not listed here. The table gives each case that held, the fix taken, and the run that now covers it. Every run named here is a schematic simulation, with sc_core extracted from U1 on.
 
 .. list-table::
    :header-rows: 1
@@ -167,6 +167,21 @@ The plan was reviewed once before any design work, by reading the specification,
      - medium
      - The load is ten MIM units a side. fd_ota runs a 100 µA tail and 50 µA branches, every signal-path device widened at its former current density (note "Phi2 settling with the ADC load at its corner").
      - settling at every corner; supply_current; the φ1 margin at ss_rc_low (63.9 deg, the smallest loop figure, doc/crossings.rst).
+   * - V2
+     - In power-down with the OTA off and φ1 held, the summing nodes, the outputs and the common-mode sense capacitors would float on about 14 pF tied mostly to vb1 and vb2, drift toward a rail over a long sleep, and be lifted about 1 V above vdd as vb1 rises at the wake, forward-biasing PMOS drains of sc_core and fd_ota into their wells at every wake.
+     - high
+     - The summing nodes, outputs and cmc are clamped to vss on park, ve and vbd on pd, by NMOS switches at vdrv level. At a wake the bias starts behind the clamps, the clamps release two frames later, and the frames start one frame after that (doc/power_down.rst). The bounding wakes then showed the well of fd_ota's reference cascode 0.35 V below vbp, which a 0.5 pF capacitor from that well to vbp removed (note "Reference cascode well below its drain at wake").
+     - wake_forward_bias and wake_bound_forward_bias at every corner (at most 0.021 V against 0.3 V), from a wake after 2 µs off and wakes from the off state with the floating nodes set to vdd and to vss; the planted fault wake_skips_bias_wait, a wake that skips the frames behind the clamps, reads 0.49 V at tt and 0.57 V at ff_hot in the faults check of CI (−0.001 V at ss_cold).
+   * - V3
+     - Ten wake cycles with off times up to 200 µs are 600 to 700 µs in one co-simulation, over an hour of CPU a corner, and 200 µs never reaches the leaked state that bounds a real sleep.
+     - high
+     - In CI one wake after 2 µs off (bench wake) and the two bounding wakes from initial conditions (in the start-up bench, sharing its trim), 25 to 30 µs each. The ten cycles are a make target outside CI (make cycling).
+     - wake_time and wake_bound_time at every corner (at most 12.03 µs against 20 µs); make cycling (datasheet, Power-down); the wall times in the README.
+   * - V5
+     - An asynchronous power-down would cut a φ2 short while the output settles, and raise φ1 on the same event with no non-overlap.
+     - medium
+     - en passes a two-flop synchroniser, the macro goes off only at the frame boundary after φ2D falls, and the first frame after a wake starts at a frame boundary. rst_n stays asynchronous, and while it is low the bias and clamps follow en at once.
+     - logic_bench, which drops en at each of the 32 counts and checks every φ2 and φ2D length and the non-overlap; logic_reset with en and rst_n in both orders; both on the routed netlist (flow_netlist_bench, flow_netlist_reset).
 
 Findings not taken
 ------------------

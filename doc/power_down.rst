@@ -16,7 +16,7 @@ The analog top turns its bias off on pd and holds its floating nodes at vss on p
      - 1.8 V
      - sump, sumn, vrefp, vrefn and cmc at vss. Rises with pd, and at wake falls a fixed number of frames after pd (two frames, 4 µs, to start with).
 
-At wake, reset stays high one frame after park falls, and the frames then start. The macro's own pin en and its synchronisation are the phase generator's. Until phase_gen drives them, benches/macro.inc ties pd and park to vss.
+At wake, reset stays high one frame after park falls, and the frames then start. The macro's own pin en and its synchronisation are the phase generator's, and the datasheet's section Power-down gives the timing, the wake-up rows and the supply current over a duty cycle.
 
 Devices
 -------
@@ -69,6 +69,11 @@ Devices
      - 0.5/1
      - park
      - clamps cmc, small so that little charge reaches cmc at release
+   * - fd_ota
+     - XCref_a, MIM
+     - 15.7/15.7
+     - 
+     - 0.5 pF from ref_a, the well of the reference cascode, to vbp, so that a step of vcp at a wake cannot pull ref_a below vbp (doc/failures/fd_ota-reference-well-at-wake.rst)
    * - scbandgap
      - Xls_pd, Xls_park
      - level_shifter

@@ -20,6 +20,7 @@ The whole reference is hand-written SPICE at transistor level. The phase generat
                      level_shifter ×4               level_shifter ×5
                           ▲ 1.8 V                        ▲ trim[4:0]
  clk ─▶ phase_gen (SystemVerilog) ─▶ phi1 phi1d phi2 phi2d ─▶ phi1, phi2 to the ADC
+ en ──▶   (en synchronised)       ─▶ hold pd park ─▶ level_shifter ×3 ─▶ reset, bias off, clamps
 ```
 
 | block | file | function |
@@ -32,7 +33,7 @@ The whole reference is hand-written SPICE at transistor level. The phase generat
 | supply_filter | spice/supply_filter.spice | RC-filtered rails for the switch wells (vwell) and the sc_core level shifters (vdrv) |
 | level_shifter | spice/level_shifter.spice | 1.8 V to vdd, true and complement outputs |
 | scbandgap | spice/scbandgap.spice | analog top |
-| phase_gen | rtl/phase_gen.sv | divides 16 MHz into the 2 µs frame of φ1, φ1D, φ2, φ2D |
+| phase_gen | rtl/phase_gen.sv | divides 16 MHz into the 2 µs frame of φ1, φ1D, φ2, φ2D; synchronises en and sequences power-down and wake |
 
 The capacitor network as built differs from the specification's "Ct near 11.2 pF". The kit's MIM model gives 200.0 fF for the 9.85 µm unit and 167.5 fF for the 9.002 µm trim cap (.ac of the kit's model at tt), so the network at mid code is as follows.
 
@@ -53,7 +54,8 @@ The gain is centred on the minimum-drift gain of the diodes as built, 10.53 at 0
 | vss | ground | 0 V | substrate and ground |
 | vccd | supply | 1.8 V | logic rail |
 | clk | input | 1.8 V | 16 MHz clock |
-| rst_n | input | 1.8 V | asynchronous reset, active low; holds φ1 and φ1D high |
+| rst_n | input | 1.8 V | asynchronous reset, active low; holds φ1 and φ1D high; low for at least three clock periods with clk running |
+| en | input | 1.8 V | enable, active high; low powers the macro down at the next frame boundary, and a wake takes three frames before the first frame starts |
 | trim[4:0] | input | 1.8 V, static | Ct trim code, 16 is mid code |
 | vrefp, vrefn | output | analog | reference, valid at the end of φ2 |
 | vcm | output | analog | VDD/2, reset level for the ADC's sampling capacitors |
@@ -61,60 +63,65 @@ The gain is centred on the minimum-drift gain of the diodes as built, 10.53 at 0
 
 ## Results
 
-Every figure below comes from the clean-clone run of .ci/run on revision 9d15ec4 (`signoff run signoff/scbandgap.toml`), with sc_core simulated as its capacitance-only extraction in every whole-circuit row and in the loop bench, and every other block as its schematic. The bias and switch rows do not contain sc_core. The trim and drift rows take five fixed-seed mismatch samples at each corner and the table gives the worst. Every other row is the nominal part. The rows of the specification's table use the code that the production trim finds at that corner and sample, and the function, loop and bias rows use mid code.
+Every figure below comes from the clean-clone run of .ci/run on revision 78d9906 (`signoff run signoff/scbandgap.toml`), with sc_core simulated as its capacitance-only extraction in every whole-circuit row and in the loop bench, and every other block as its schematic. The bias and switch rows do not contain sc_core. The trim and drift rows take five fixed-seed mismatch samples at each corner and the table gives the worst. Every other row is the nominal part. The rows of the specification's table use the code that the production trim finds at that corner and sample, and the function, loop and bias rows use mid code.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
 | function_typical, output at mid code (V) | 1.15 to 1.30 | 1.2283 | | | met |
 | function_corners, output at mid code (V) | 1.10 to 1.35 | 1.2283 | 1.2263 | 1.2212 | met |
-| trim_accuracy, after trim (%) | ≤ 0.25 | 0.064 | 0.093 | 0.087 | met |
-| drift, box method (ppm/C) | ≤ 40 | 24.6 | 28.1 | 26.1 | met |
-| drift_stretch (ppm/C) | ≤ 25 | 24.6 | 28.1 | 26.1 | met at tt, missed at ss_cold and ff_hot (stretch, gates nothing) |
+| trim_accuracy, after trim (%) | ≤ 0.25 | 0.088 | 0.069 | 0.084 | met |
+| drift, box method (ppm/C) | ≤ 40 | 24.9 | 25.6 | 26.9 | met |
+| drift_stretch (ppm/C) | ≤ 25 | 24.9 | 25.6 | 26.9 | met at tt, missed at ss_cold and ff_hot (stretch, gates nothing) |
 | line_regulation, 3.0 to 3.6 V (mV) | ≤ 2 | 0.28 | 0.19 | 0.61 | met |
-| supply_ripple, 100 mV at 10 MHz (mV) | ≤ 2 | 1.31 | 1.05 | 1.40 | met |
-| settling, 800 ns after φ2 rises (%) | ≤ 0.01 | 0.00008 | 0.0033 | below 1e-5 | met |
-| startup_1us (µs) | ≤ 20 | 7.84 | 9.81 | 9.86 | met |
-| startup_10us (µs) | ≤ 20 | 9.85 | 11.81 | 9.86 | met |
+| supply_ripple, 100 mV at 10 MHz (mV) | ≤ 2 | 1.22 | 1.05 | 1.34 | met |
+| settling, 800 ns after φ2 rises (%) | ≤ 0.01 | 0.00008 | 0.0034 | 0.00008 | met |
+| startup_1us (µs) | ≤ 20 | 7.84 | 9.81 | 7.86 | met |
+| startup_10us (µs) | ≤ 20 | 9.85 | 9.81 | 9.86 | met |
 | supply_current (µA) | ≤ 400 | 281.7 | | | met |
 | noise_estimate, .noise and kT/C estimate (µVrms) | ≤ 400 | 346 | 284 | 428 | missed at ff_hot (stretch) |
 | ota_phase_margin_phi1 (deg) | ≥ 60 | 75.6 | 74.0 | 74.2 | met |
 | ota_phase_margin_phi2 (deg) | ≥ 60 | 107.1 | 110.3 | 104.1 | met |
-| cmfb_phase_margin (deg) | ≥ 45 | 91.4 | 90.8 | 92.1 | met |
+| cmfb_phase_margin (deg) | ≥ 45 | 91.6 | 91.0 | 92.3 | met |
 | ve_loop_phase_margin (deg) | ≥ 45 | 61.6 | 67.6 | 54.8 | met |
 | bias_startup (%) | ≤ 1 | 0.0006 | 0.0026 | 0.0005 | met |
 | model_agreement, model against transistors at 27 C, 3.3 V (mV) | ≤ 2 | 0.39 | 0.30 | 0.47 | met |
 | logic_bench, mismatches of the self-checking bench | 0 | 0 | | | met |
 | logic_reset, outputs unknown after reset | 0 | 0 | | | met |
 | flow_violations, routing violations | 0 | 0 | | | met |
-| flow_setup_slow, flow_hold_slow (ns) | ≥ 0 | 37.05, 0.166 | | | met |
-| flow_setup_fast, flow_hold_fast (ns) | ≥ 0 | 37.29, 0.238 | | | met |
+| flow_setup_slow, flow_hold_slow (ns) | ≥ 0 | 14.68, 0.237 | | | met |
+| flow_setup_fast, flow_hold_fast (ns) | ≥ 0 | 16.42, 0.149 | | | met |
 
-That run ended in SIGNOFF PASS for sc_core and SIGNOFF OPEN for scbandgap. Every row of the specification is met, the two stretch rows are printed as notes, and the one open row is the project row least_drift_code, which stands in signoff/pending (below). The faults check caught the two planted circuit faults and the logic fault of scbandgap and the layout fault of sc_core.
+That run ended in SIGNOFF PASS for sc_core and SIGNOFF OPEN for scbandgap. Every row of the specification is met, the two stretch rows are printed as notes, and the one open row is the project row least_drift_code, which stands in signoff/pending (below). The faults check caught the two planted circuit faults, the logic fault and the wake fault of scbandgap and the layout fault of sc_core.
 
 The project's own rows, from the same run:
 
 | row | bound | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | vcm_switch_ron, R_on of the auto-zero switch (kΩ) | ≤ 20 | 1.24 | 2.34 | 1.08 |
-| ve_recovery, ve against vcm as φ1 falls (µV) | ±100 | −10.4 | −11.9 | −8.0 |
-| veb1_sample, Veb of Q1 as φ1 falls (µV) | ±100 | −35.2 | −34.8 | −32.5 |
-| dvbe_phi1, vb1 − vb2 at the end of φ1 (µV) | ±10 | −5.72 | −5.42 | −5.34 |
-| dvbe_phi2, vb1 − vb2 at the end of φ2 (µV) | ±10 | −0.06 | −0.92 | 0.10 |
+| ve_recovery, ve against vcm as φ1 falls (µV) | ±100 | −10.3 | −11.7 | −6.3 |
+| veb1_sample, Veb of Q1 as φ1 falls (µV) | ±100 | −35.1 | −34.2 | −27.7 |
+| dvbe_phi1, vb1 − vb2 at the end of φ1 (µV) | ±10 | −5.69 | −5.36 | −4.54 |
+| dvbe_phi2, vb1 − vb2 at the end of φ2 (µV) | ±10 | −0.06 | −0.93 | 0.10 |
 | centring, (vb1 + ve)/2 − vcm (mV) | ±25 | 5.53 | 7.97 | 1.60 |
 | startup_long_reset, settling after a long reset (µs) | ≤ 20 | 1.83 | 1.83 | 5.83 |
-| well_forward_bias, largest PMOS terminal of sc_core over vwell during the start-up runs (V) | ≤ 0.3 | 0.171 | 0.173 | 0.163 |
+| well_forward_bias, largest PMOS terminal of sc_core over vwell during the start-up runs (V) | ≤ 0.3 | 0.185 | 0.193 | 0.170 |
 | model_mirror, I1/I2 − 1 in the model's diode run (%) | ±0.3 | −0.0007 | −0.0006 | −0.0007 |
 | model_trim_code, code the production trim finds on the model | 4 to 27 | 18 | 17 | 18 |
 | model_drift_5c, trimmed model from −40 to 125 C in 5 C steps (ppm/C) | ≤ 40 | 24.7 | 25.3 | 24.2 |
 | model_temperature, model against the trimmed part at the five drift temperatures (mV) | ≤ 2 | 0.37 | 0.55 | 0.44 |
-| least_drift_code, each part's least-drift code less its trimmed code, five samples (code) | ±0.75 | −0.79 to 0.79 | | |
-| least_drift_code_mean, the same averaged over the five parts (code) | ±0.75 | 0.11 | | |
+| least_drift_code, each part's least-drift code less its trimmed code, five samples (code) | ±0.75 | −0.46 to 0.88 | | |
+| least_drift_code_mean, the same averaged over the five parts (code) | ±0.75 | 0.17 | | |
 | flow_netlist_bench, self-checking bench on the routed netlist | 0 | 0 | | |
 | flow_netlist_reset, routed netlist's outputs unknown after reset | 0 | 0 | | |
+| off_current, vdd current 1 ms after power-down (µA) | ≤ 1 at tt | 0.014 | 0.011 | 0.080 |
+| wake_time, en rising to every later φ2 sample within 1 mV after 2 µs off (µs) | ≤ 20 | 10.04 | 10.04 | 10.04 |
+| wake_forward_bias, largest PMOS terminal of sc_core and fd_ota over its well, same run (V) | ≤ 0.3 | −0.11 | −0.09 | −0.15 |
+| wake_bound_time, the same from the bounding off states (µs) | ≤ 20 | 12.03 | 8.03 | 10.03 |
+| wake_bound_forward_bias, the same runs (V) | ≤ 0.3 | 0.002 | 0.001 | 0.021 |
 
-least_drift_code is missed and stands in signoff/pending. Three of the five parts at tt lie 0.79 code from their least-drift code, two above and one below. The trim chooses an integer code that brings the output at 27 C to the target, while mismatch of Veb moves each part's least-drift code on its own, here from 17.21 to 18.00. The average over the parts, 0.11 code, is what a stale target moves, and least_drift_code_mean bounds it. With the target that was left from the schematic before sc_core was drawn, every part read about a code low (doc/failures/trim-stale-target.rst). doc/startup.rst gives the start-up runs, the long reset and the well figures.
+least_drift_code is missed and stands in signoff/pending. One of the five parts at tt lies 0.88 code from its least-drift code. The trim chooses an integer code that brings the output at 27 C to the target, while mismatch of Veb moves each part's least-drift code on its own, here from 17.54 to 18.05. The average over the parts, 0.17 code, is what a stale target moves, and least_drift_code_mean bounds it. With the target that was left from the schematic before sc_core was drawn, every part read about a code low (doc/failures/trim-stale-target.rst). doc/startup.rst gives the start-up runs, the long reset and the well figures.
 
-The analog top also takes pd and park, which turn its bias off and clamp its floating nodes to vss while the macro sleeps (doc/power_down.rst). The project row off_current bounds the supply current after a 1 ms sleep to 1 µA at tt, and off_current_corners prints it at every corner: 0.0144, 0.0110 and 0.0802 µA at tt, ss_cold and ff_hot (`signoff sim signoff/scbandgap.toml off` on revision 881d60a, schematic with sc_core extracted), not yet from a CI run. The phase generator does not drive pd and park yet, and benches/macro.inc ties them to vss.
+Pin en powers the macro down at the next frame boundary and wakes it in three frames: the bias starts at once behind clamps that hold the summing nodes, the outputs, the OTA's common-mode control node, ve and vbd at vss, the clamps release after two frames, and the first frame starts one frame later (doc/power_down.rst, and the datasheet's section Power-down for the timing and the supply current over a duty cycle). The wake bench times the wake after 2 µs off, and the start-up bench times wakes from the off state with the floating nodes set to vdd and to vss as initial conditions. The off bench reads the supply current 1 ms after power-down. The specification's rows run with en high, and the new devices changed the order of the mismatch draws, so the figures of the mismatch samples moved (least_drift_code among them) while the nominal figures held to within a few µV. The fd_ota well capacitor that the bounding wakes called for moved well_forward_bias at tt from 0.171 to 0.185 V.
 
 sc_core's own configuration (`signoff run signoff/sc_core.toml`, extracted) gave SIGNOFF PASS in the same run: trim_step 0.033, 0.064 and 0.019 of a step at tt, ss_cold and ff_hot (limit 0.5), and phase_coupling_balance 0.069 fF (limit 1 fF).
 
@@ -131,6 +138,8 @@ The plot is generated by layout/plot.py (`make layout-plot`) from the GDS that `
 The planted circuit fault, tests/faults/divider_top_length.patch, gives the top resistor of vbe_gen's divider a length of 356 µm in place of 536 µm. The ve loop still holds mid at vcm, but ve then sits about a tenth of Veb low, and the project row centring of the vbe bench fails at every corner (−59.7, −69.1 and −44.9 mV at tt, ss_cold and ff_hot against ±25 mV, `signoff sim signoff/scbandgap.toml vbe` on a patched copy of revision e0432f3, schematic with sc_core extracted). The faults check of the clean-clone CI run on 9d15ec4 caught it as well.
 
 The second circuit fault, tests/faults/mirror_leg_width.patch, gives the upper device of the vb2 leg of the vb1/vb2 mirror a width of 123 µm in place of 133 µm. The reference still works and the trim absorbs the shift, but the mirror ratio that the model takes from its diode run moves to 2.89 % at tt (`signoff sim signoff/scbandgap.toml model --corner tt` on a patched copy of revision bf82a7a, schematic with sc_core extracted), and the project row model_mirror (±0.3 %) fails. The logic fault, tests/faults/phi1d_fall_inclusive.patch, decodes φ1D with <= in place of <, so that it falls on the edge that raises φ2, and logic_bench reads 45 mismatches (`python3 benches/logic.py` on a patched copy of revision a91856a, RTL). The faults check of the clean-clone CI run on 9d15ec4 caught both.
+
+The wake fault, tests/faults/wake_skips_bias_wait.patch, lets phase_gen go from off straight to running on the clock edge that sees en, so that the bias, the clamps and the analog reset all release together and the first frame starts while the bias is still starting. The outputs, released with the common-mode control node at vss, rise into the wells of their cascodes, and wake_forward_bias read 0.49 V at tt and 0.57 V at ff_hot (−0.001 V at ss_cold) in the faults check of the clean-clone CI run on 78d9906, which caught it and the other three faults of scbandgap.
 
 ## Model
 
@@ -162,7 +171,7 @@ make test
 
 CI runs .ci/run, which installs the system packages it uses, builds the phase generator from source and runs `make test`. Every make target that simulates first builds what it simulates (the phase generator, the layout of sc_core and the Python environment). `make test` takes FLOW_HOME from the environment or else /opt/orfs/flow, and stops with one line that names a missing tool, a PDK_ROOT that does not hold the sky130A kit, or a FLOW_HOME that does not hold OpenROAD-flow-scripts.
 
-Runs outside CI, whose figures are recorded in doc/: `make yield` (the datasheet's "Model and trim yield" and doc/yield_drift.png), `make plots` (the datasheet's plots), `make crossings` (doc/crossings.rst), `make spread` (doc/spread.rst), `make ripple-isolation` and `make ripple-sweep` (the failure note "Output shift under supply ripple"), `make first-sample` (the first three φ2 samples after reset against the settled output, at each corner's drift temperatures), `make wake-bias` (doc/power_down.rst), `make match`, `make diodes`, `make level-shifter` and `make datasheet-target`. The runs outside CI are configured in design/design.toml and design/crossings.toml, with their decks and scripts beside them. benches/ holds what CI runs, with the shared Python of the command benches in benches/lib. `make logic` runs phase_gen's testbench and reset test on the RTL (or on a netlist given as NETLIST=), and `make flow` runs the stock OpenROAD flow into build/flow, whose routed netlist is build/flow/results/sky130hd/phase_gen/base/6_final.v.
+Runs outside CI, whose figures are recorded in doc/: `make yield` (the datasheet's "Model and trim yield" and doc/yield_drift.png), `make plots` (the datasheet's plots), `make crossings` (doc/crossings.rst), `make spread` (doc/spread.rst), `make ripple-isolation` and `make ripple-sweep` (the failure note "Output shift under supply ripple"), `make first-sample` (the first three φ2 samples after reset against the settled output, at each corner's drift temperatures), `make wake-bias` (doc/power_down.rst), `make cycling` (ten power-down and wake cycles in one run at tt, the datasheet's section Power-down), `make match`, `make diodes`, `make level-shifter` and `make datasheet-target`. The runs outside CI are configured in design/design.toml and design/crossings.toml, with their decks and scripts beside them. benches/ holds what CI runs, with the shared Python of the command benches in benches/lib. `make logic` runs phase_gen's testbench and reset test on the RTL (or on a netlist given as NETLIST=), and `make flow` runs the stock OpenROAD flow into build/flow, whose routed netlist is build/flow/results/sky130hd/phase_gen/base/6_final.v.
 
 ## Tools
 
