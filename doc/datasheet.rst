@@ -257,34 +257,6 @@ The nominal column is the part without mismatch at tt. The worst column is the f
      - 0.3
      - V
      - CI
-   * - wake-up after 2 µs off
-     - en rising to every later φ2 sample within 1 mV, trimmed
-     - 10.04
-     - 10.04
-     - 20
-     - µs
-     - CI
-   * - wake-up from the bounding off states
-     - as above, summing nodes, outputs and cmc set to vdd or to vss and ve to vss
-     - 12.03
-     - 12.03
-     - 20
-     - µs
-     - CI
-   * - forward bias of a pmos terminal of sc_core or fd_ota over its well
-     - off time and wakes
-     - −0.11
-     - 0.021
-     - 0.3
-     - V
-     - CI
-   * - supply current, powered down
-     - 3.3 V, 27 C, after a 1 ms sleep
-     - 0.014
-     - 0.080 (ff_hot, 125 C)
-     - 1 at tt
-     - µA
-     - CI
    * - supply current
      - en high, 3.3 V, 27 C, clock and logic rail excluded
      - 281.7
@@ -400,6 +372,13 @@ clk must run while en changes and through the wake. While rst_n is low, the bias
      - 12.03
      - 20
      - µs
+     - CI
+   * - forward bias of a pmos terminal of sc_core or fd_ota over its well
+     - off time and wakes
+     - −0.11
+     - 0.021
+     - 0.3
+     - V
      - CI
    * - supply current, off
      - 3.3 V, 27 C, 1 ms after power-down
