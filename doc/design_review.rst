@@ -176,7 +176,7 @@ The plan was reviewed once before any design work, by reading the specification,
      - Ten wake cycles with off times up to 200 µs are 600 to 700 µs in one co-simulation, over an hour of CPU a corner, and 200 µs never reaches the leaked state that bounds a real sleep.
      - high
      - In CI one wake after 2 µs off (bench wake) and the two bounding wakes from initial conditions (in the start-up bench, sharing its trim), 25 to 30 µs each. The ten cycles are a make target outside CI (make cycling).
-     - wake_time and wake_bound_time at every corner (at most 12.03 µs against 20 µs); make cycling (datasheet, Power-down); the wall times in the README.
+     - wake_time and wake_bound_time at every corner (at most 12.03 µs against 20 µs); make cycling on 78d9906, ten wakes after 2.9 to 201 µs off, all within 10.06 µs (datasheet, Power-down); the wall times in the README.
    * - V5
      - An asynchronous power-down would cut a φ2 short while the output settles, and raise φ1 on the same event with no non-overlap.
      - medium
