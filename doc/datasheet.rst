@@ -410,7 +410,7 @@ For a converter that raises en for a window T_en every period P, the mean supply
 
 with Q_wake = 6.41 nC for the first 20 µs, I_on = 281.7 µA, I_off = 0.014 µA, Q_tail = 0.1 nC, and 1 µs for the mean wait to the frame boundary after en falls. A window of 100 µs, 20 µs of wake and 80 µs of conversion, gives 2.95 µA at a period of 10 ms (1 % duty) and 29.3 µA at 1 ms (10 % duty).
 
-Ten power-down and wake cycles in one run at tt, with en changed off the clock grid, gave off times of 2.94, 201, 4.00, 101, 6.00, 51.1, 8.00, 31.1, 11.0 and 21.1 µs and wake times of 10.005 to 10.058 µs, with no miss of the 20 µs and no pmos terminal of sc_core or fd_ota above its well (largest −0.076 V, the folding node of fd_ota). The run is ``make cycling`` (design/cycling.py) on revision 78d9906, schematic with sc_core extracted, 704 µs of simulated time in 2357 s of wall time on one thread. Its shortest off time is 2.94 µs, and the wake bench covers 2.02 µs.
+Ten power-down and wake cycles in one run at tt, with en changed off the clock grid, gave off times of 2.94, 201, 4.00, 101, 6.00, 51.1, 8.00, 31.1, 11.0 and 21.1 µs and wake times of 10.005 to 10.058 µs, with no miss of the 20 µs and no pmos terminal of sc_core or fd_ota above its well (largest −0.076 V, the folding node of fd_ota). The run is ``make cycling`` (design/cycling.py) on revision 78d9906, schematic with sc_core extracted, 703 µs of simulated time in 2357 s of wall time on one thread. Its shortest off time is 2.94 µs, and the wake bench covers 2.02 µs.
 
 Trim
 ----
