@@ -66,13 +66,8 @@ pytest: $(VENV)/installed
 signoff: rtl layout $(VENV)/installed
 	$(MAKE) --no-print-directory -k -j $(words $(CONFIGS)) --output-sync=target $(CONFIGS:signoff/%.toml=signoff-%)
 
-# signoff shares its slots among the fault runs, which come after the rows and leave the machine half
-# idle: twelve slots give each of the four faults of scbandgap three, so that the wake fault runs its
-# three corners at once. The benches' ngspice processes share the eight cores either way.
-SIGNOFF_JOBS ?= 12
-
 signoff-%: rtl layout $(VENV)/installed
-	signoff run signoff/$*.toml -j $(SIGNOFF_JOBS)
+	signoff run signoff/$*.toml
 
 # rewrites trim/datasheet.toml from the typical design
 datasheet-target: rtl layout
