@@ -179,14 +179,14 @@ The project needs ngspice 45 with XSPICE and its Icarus shim (ivlng), Icarus Ver
 
 ## Simulation time
 
-The clean-clone run of .ci/run on revision 9d15ec4, with an empty HOME, took 1636 s of wall time on 8 cores (`/usr/bin/time -f "%e s wall" bash .ci/run`). The same circuit had taken 1373 s on revision 1bcbde3 an hour earlier, so the speed of this machine varies, by up to a factor of two over a day, and timings compare only when they are run back to back. On the slowest day seen the same run would exceed the 30 minutes that CI aims at. The machine is busy throughout, so the wall time follows the total CPU time of the runs, and any bench added to CI must be paid for by a shorter one.
+The clean-clone run of .ci/run on revision 3cc33bb, with an empty HOME, took 2071 s of wall time on 8 cores (`/usr/bin/time -f "%e s wall" bash .ci/run`): the rows of scbandgap 1622 s and its faults 423 s. It ended in SIGNOFF PASS for sc_core and SIGNOFF OPEN for scbandgap with the same figures as the run on 78d9906, and exit 0. It exceeds the 30 minutes that CI aims at. The speed of this machine varies, by up to a factor of two over a day, and timings compare only when they are run back to back. The machine is busy throughout the rows, so their wall time follows the total CPU time of the runs. The faults come after the rows, and signoff gives each of the four faults of scbandgap two of its eight slots, so the wake fault runs two of its corners and then the third.
 
-The longest benches are the start-up bench (18 whole-circuit runs, 40 µs after reset release each, the 10 µs ramp 49 µs in all), the ripple bench (39 runs at a 1.1 ns step) and the trim bench (105 runs). One whole-circuit run from the reset state to the third φ2 sample (`make vref` at tt in a fresh clone, the layout of sc_core included) took 38.6 s of CPU on one thread. Each whole-circuit deck runs exactly one transient, because the Icarus co-simulation cannot be restarted in one ngspice process. The trim, drift, line and start-up reference runs read the second φ2 after reset, which lies within 87 µV of the sixth at every corner and drift temperature, 0.007 % of the output and 4 % of a trim step (`make first-sample` on the circuit of revision 9d15ec4, design/first_sample.sp, schematic with sc_core extracted).
+Power-down added to CI the wake bench (a production trim, a reference and one wake run of 29 µs a corner), two wake runs of 25 µs a corner in the start-up bench, the off bench and the wake fault, which reruns the wake bench at every corner. One wake run of 29.3 µs took 143 s of wall time on one thread at tt with the machine otherwise idle (wake bench on revision eae1b9d) and 151 s in the CI run on 78d9906. None of it was paid for by a shorter bench. Each row of the specification names the bench that prints its figure, so the trimmed benches (trim, line, ripple, settle, startup, current and noise) cannot share one production trim and each still runs its own. The project rows of the longest project benches (wake and model_trimmed) come first among the project rows instead, because signoff starts the benches in the order of their rows, and the two then run beside the start-up bench rather than after it. The clean-clone run on 78d9906, before that order, took 1809 s (rows 1449 s, faults 328 s). A run on 9477f9e with twelve slots for signoff, which gave each fault three, took 2042 s (rows 1780 s, faults 232 s). The two runs differ in more than the slots and the cause was not separated, so the default of eight slots was restored.
+
+The longest benches are the start-up bench (24 whole-circuit runs: at each corner the trim's two readings, three start-up runs 40 µs after reset release, the 10 µs ramp 49 µs in all, two wakes of 25 µs and a reference), the ripple bench (39 runs at a 1.1 ns step) and the trim bench (105 runs). One whole-circuit run from the reset state to the third φ2 sample (`make vref` at tt in a fresh clone, the layout of sc_core included) took 38.6 s of CPU on one thread. Each whole-circuit deck runs exactly one transient, because the Icarus co-simulation cannot be restarted in one ngspice process. The trim, drift, line and start-up reference runs read the second φ2 after reset, which lies within 87 µV of the sixth at every corner and drift temperature, 0.007 % of the output and 4 % of a trim step (`make first-sample` on the circuit of revision 9d15ec4, design/first_sample.sp, schematic with sc_core extracted).
 
 The off bench, one static transient of 1 ms, takes about 9 s of CPU a corner (`signoff sim signoff/scbandgap.toml off --corner tt` under `/usr/bin/time` on revision d4de74e, with the extraction of sc_core).
 
-This change lengthened the start-up runs to 40 µs after release, added the long-reset run and added the model_trimmed bench, which runs the production trim and the five drift temperatures at each corner. None of it was paid for by a shorter bench. Each row of the specification names the bench that prints its figure, so the trimmed benches (trim, line, ripple, settle, startup, current and noise) cannot share one production trim and each still runs its own.
-
 ## Open items
 
-Every part of the specification is built, and every row of the specification is met. signoff/pending holds one project row, least_drift_code, with its figure and reason (Results). Two stretch rows are missed and gate nothing: drift_stretch (28.1 ppm/C at ss_cold, 26.1 at ff_hot) and noise_estimate at ff_hot (428 µVrms). Design failures met on the way are described in doc/failures/, and doc/design_review.rst holds the reviews of the plan, of the first build and of the signed-off build.
+Every part of the specification is built, every row of the specification is met, and so is every project row of power-down. signoff/pending holds one project row, least_drift_code, with its figure and reason (Results). Two stretch rows are missed and gate nothing: drift_stretch (25.6 ppm/C at ss_cold, 26.9 at ff_hot) and noise_estimate at ff_hot (428 µVrms). The pulse of about 0.33 ns that the routed netlist of phase_gen can put on pd at the release of reset (doc/failures/phase_gen-reset-multiplexer-pulse.rst) was not simulated into the analog top. CI exceeds its 30 minutes: 2071 s on 3cc33bb, 1809 s on 78d9906 (Simulation time), and the power-down runs were not paid for by shorter benches. The temperature frame and the digital curvature correction of the plan are not built yet. Design failures met on the way are described in doc/failures/, and doc/design_review.rst holds the reviews of the plan, of the first build, of the signed-off build and of the plan for the modes.
