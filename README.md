@@ -181,7 +181,7 @@ The project needs ngspice 45 with XSPICE and its Icarus shim (ivlng), Icarus Ver
 
 The clean-clone run of .ci/run on revision 3cc33bb, with an empty HOME, took 2071 s of wall time on 8 cores (`/usr/bin/time -f "%e s wall" bash .ci/run`): the rows of scbandgap 1622 s and its faults 423 s. It ended in SIGNOFF PASS for sc_core and SIGNOFF OPEN for scbandgap with the same figures as the run on 78d9906, and exit 0. It exceeds the 30 minutes that CI aims at. The speed of this machine varies, by up to a factor of two over a day, and timings compare only when they are run back to back. The machine is busy throughout the rows, so their wall time follows the total CPU time of the runs. The faults come after the rows, and signoff gives each of the four faults of scbandgap two of its eight slots, so the wake fault runs two of its corners and then the third.
 
-Power-down added to CI the wake bench (a production trim, a reference and one wake run of 29 µs a corner), two wake runs of 25 µs a corner in the start-up bench, the off bench and the wake fault, which reruns the wake bench at every corner. One wake run of 29.3 µs took 143 s of wall time on one thread at tt with the machine otherwise idle (wake bench on revision eae1b9d) and 151 s in the CI run on 78d9906. None of it was paid for by a shorter bench. Each row of the specification names the bench that prints its figure, so the trimmed benches (trim, line, ripple, settle, startup, current and noise) cannot share one production trim and each still runs its own. The project rows of the longest project benches (wake and model_trimmed) come first among the project rows instead, because signoff starts the benches in the order of their rows, and the two then run beside the start-up bench rather than after it. The clean-clone run on 78d9906, before that order, took 1809 s (rows 1449 s, faults 328 s). A run on 9477f9e with twelve slots for signoff, which gave each fault three, took 2042 s (rows 1780 s, faults 232 s). The two runs differ in more than the slots and the cause was not separated, so the default of eight slots was restored.
+Power-down added to CI the wake bench (a production trim, a reference and one wake run of 29 µs a corner), two wake runs of 25 µs a corner in the start-up bench, the off bench and the wake fault, which reruns the wake bench at every corner. One wake run of 29.3 µs took 143 s of wall time on one thread at tt with the machine otherwise idle (wake bench on revision eae1b9d) and 151 s in the CI run on 78d9906. None of it was paid for by a shorter bench. Each row of the specification names the bench that prints its figure, so the trimmed benches (trim, line, ripple, settle, startup, current and noise) cannot share one production trim and each still runs its own. The project rows of the longest project benches (wake and model_trimmed) come first among the project rows instead, because signoff starts the benches in the order of their rows, and the two then run beside the start-up bench rather than after it. The clean-clone run on 78d9906, before that order, took 1809 s (rows 1449 s, faults 328 s). A run on 9477f9e with twelve slots for signoff, which gave each fault three, took 2042 s (rows 1780 s, faults 232 s). The default of eight slots was then restored, and the run on 3cc33bb took 1622 s for the rows and 423 s for the faults, so the machine's speed moved the times as much as the slots did, and the effect of the slots was not separated.
 
 The longest benches are the start-up bench (24 whole-circuit runs: at each corner the trim's two readings, three start-up runs 40 µs after reset release, the 10 µs ramp 49 µs in all, two wakes of 25 µs and a reference), the ripple bench (39 runs at a 1.1 ns step) and the trim bench (105 runs). One whole-circuit run from the reset state to the third φ2 sample (`make vref` at tt in a fresh clone, the layout of sc_core included) took 38.6 s of CPU on one thread. Each whole-circuit deck runs exactly one transient, because the Icarus co-simulation cannot be restarted in one ngspice process. The trim, drift, line and start-up reference runs read the second φ2 after reset, which lies within 87 µV of the sixth at every corner and drift temperature, 0.007 % of the output and 4 % of a trim step (`make first-sample` on the circuit of revision 9d15ec4, design/first_sample.sp, schematic with sc_core extracted).
 
