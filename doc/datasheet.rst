@@ -237,7 +237,7 @@ The nominal column is the part without mismatch at tt. The worst column is the f
      - µs
      - CI
    * - start-up, 10 µs ramp
-     - as above
+     - as above; at ss_cold the fifth φ2 sample lies at the edge of the 1 mV band, so the start-up time can be one frame (2 µs) longer than the figure given, depending on the phase of the rst_n release against clk
      - 9.85
      - 9.86
      - 20

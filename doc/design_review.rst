@@ -196,3 +196,6 @@ Findings not taken
    * - X1
      - The average switched current (0.3 µA out of vb1, 0.6 µA into vb2) was said to lower ΔVbe by 2.9 mV and the output by 33 mV.
      - The charge moves in transients that settle long before each phase ends, so at the sampling instants Q1 and Q2 carry their bias currents. The vbe bench prints vb1 − vb2 at the end of φ1 and of φ2 against the value in the reset state, where no charge moves.
+   * - X2
+     - The start-up bench releases rst_n at one phase of clk; at ss_cold, after the 10 µs ramp, another phase can add a frame.
+     - The later phase still meets 20 µs; the datasheet and README state the extra frame.

@@ -76,7 +76,7 @@ Every figure below comes from the clean-clone run of .ci/run on revision 78d9906
 | supply_ripple, 100 mV at 10 MHz (mV) | ≤ 2 | 1.22 | 1.05 | 1.34 | met |
 | settling, 800 ns after φ2 rises (%) | ≤ 0.01 | 0.00008 | 0.0034 | 0.00008 | met |
 | startup_1us (µs) | ≤ 20 | 7.84 | 9.81 | 7.86 | met |
-| startup_10us (µs) | ≤ 20 | 9.85 | 9.81 | 9.86 | met |
+| startup_10us (µs) | ≤ 20 | 9.85 | 9.81 | 9.86 | met; at ss_cold the fifth sample lies at the edge of the 1 mV band, so the time can be a frame longer, depending on the phase of the rst_n release against clk |
 | supply_current (µA) | ≤ 400 | 281.7 | | | met |
 | noise_estimate, .noise and kT/C estimate (µVrms) | ≤ 400 | 346 | 284 | 428 | missed at ff_hot (stretch) |
 | ota_phase_margin_phi1 (deg) | ≥ 60 | 75.6 | 74.0 | 74.2 | met |
