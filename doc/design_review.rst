@@ -198,4 +198,4 @@ Findings not taken
      - The charge moves in transients that settle long before each phase ends, so at the sampling instants Q1 and Q2 carry their bias currents. The vbe bench prints vb1 − vb2 at the end of φ1 and of φ2 against the value in the reset state, where no charge moves.
    * - X2
      - The start-up bench releases rst_n at one phase of clk; at ss_cold, after the 10 µs ramp, another phase can add a frame.
-     - The later phase still meets 20 µs; the datasheet and README state the extra frame.
+     - The 20 µs requirement leaves room for one more frame; the datasheet and README state it.
