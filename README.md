@@ -179,7 +179,7 @@ The project needs ngspice 45 with XSPICE and its Icarus shim (ivlng), Icarus Ver
 
 ## Simulation time
 
-The clean-clone run of .ci/run on revision 3cc33bb, with an empty HOME, took 2071 s of wall time on 8 cores (`/usr/bin/time -f "%e s wall" bash .ci/run`): the rows of scbandgap 1622 s and its faults 423 s. It ended in SIGNOFF PASS for sc_core and SIGNOFF OPEN for scbandgap with the same figures as the run on 78d9906, and exit 0. It exceeds the 30 minutes that CI aims at. The speed of this machine varies, by up to a factor of two over a day, and timings compare only when they are run back to back. The machine is busy throughout the rows, so their wall time follows the total CPU time of the runs. The faults come after the rows, and signoff gives each of the four faults of scbandgap two of its eight slots, so the wake fault runs two of its corners and then the third.
+The clean-clone run of .ci/run on revision e329c97, beside ../shared and with an empty HOME, took 2714 s of wall time on 8 cores (`/usr/bin/time -f "%e s wall" bash .ci/run`): the rows of scbandgap 2172 s and its faults 514 s. It ended in SIGNOFF PASS for sc_core and SIGNOFF OPEN for scbandgap, with the lock compared and passed for both and least_drift_code at 0.88 code as on 78d9906, and exit 0. That revision changed documents only since 3cc33bb, whose clean-clone run took 2071 s (rows 1622 s, faults 423 s). Both exceed the 30 minutes that CI aims at. The speed of this machine varies, by up to a factor of two over a day, and timings compare only when they are run back to back. The machine is busy throughout the rows, so their wall time follows the total CPU time of the runs. The faults come after the rows, and signoff gives each of the four faults of scbandgap two of its eight slots, so the wake fault runs two of its corners and then the third.
 
 Power-down added to CI the wake bench (a production trim, a reference and one wake run of 29 µs a corner), two wake runs of 25 µs a corner in the start-up bench, the off bench and the wake fault, which reruns the wake bench at every corner. One wake run of 29.3 µs took 143 s of wall time on one thread at tt with the machine otherwise idle (wake bench on revision eae1b9d) and 151 s in the CI run on 78d9906. None of it was paid for by a shorter bench. Each row of the specification names the bench that prints its figure, so the trimmed benches (trim, line, ripple, settle, startup, current and noise) cannot share one production trim and each still runs its own. The project rows of the longest project benches (wake and model_trimmed) come first among the project rows instead, because signoff starts the benches in the order of their rows, and the two then run beside the start-up bench rather than after it. The clean-clone run on 78d9906, before that order, took 1809 s (rows 1449 s, faults 328 s). A run on 9477f9e with twelve slots for signoff, which gave each fault three, took 2042 s (rows 1780 s, faults 232 s). The default of eight slots was then restored, and the run on 3cc33bb took 1622 s for the rows and 423 s for the faults, so the machine's speed moved the times as much as the slots did, and the effect of the slots was not separated.
 
@@ -189,4 +189,4 @@ The off bench, one static transient of 1 ms, takes about 9 s of CPU a corner (`s
 
 ## Open items
 
-Every part of the specification is built, every row of the specification is met, and so is every project row of power-down. signoff/pending holds one project row, least_drift_code, with its figure and reason (Results). Two stretch rows are missed and gate nothing: drift_stretch (25.6 ppm/C at ss_cold, 26.9 at ff_hot) and noise_estimate at ff_hot (428 µVrms). The pulse of about 0.33 ns that the routed netlist of phase_gen can put on pd at the release of reset (doc/failures/phase_gen-reset-multiplexer-pulse.rst) was not simulated into the analog top. CI exceeds its 30 minutes: 2071 s on 3cc33bb, 1809 s on 78d9906 (Simulation time), and the power-down runs were not paid for by shorter benches. The temperature frame and the digital curvature correction of the plan are not built yet. Design failures met on the way are described in doc/failures/, and doc/design_review.rst holds the reviews of the plan, of the first build, of the signed-off build and of the plan for the modes.
+Every part of the specification is built, every row of the specification is met, and so is every project row of power-down. signoff/pending holds one project row, least_drift_code, with its figure and reason (Results). Two stretch rows are missed and gate nothing: drift_stretch (25.6 ppm/C at ss_cold, 26.9 at ff_hot) and noise_estimate at ff_hot (428 µVrms). The pulse of about 0.33 ns that the routed netlist of phase_gen can put on pd at the release of reset (doc/failures/phase_gen-reset-multiplexer-pulse.rst) was not simulated into the analog top. CI exceeds its 30 minutes: 2714 s on e329c97, 2071 s on 3cc33bb, 1809 s on 78d9906 (Simulation time), and the power-down runs were not paid for by shorter benches. The temperature frame and the digital curvature correction of the plan are not built yet. Design failures met on the way are described in doc/failures/, and doc/design_review.rst holds the reviews of the plan, of the first build, of the signed-off build and of the plan for the modes.
